@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+YOSYS ?= yosys
+PYTHON ?= python3
+
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: sequencer
+
+# wake-up sequencer, RTL to kit cells to SPICE
+SEQUENCER_NETLIST := build/sequencer/wake_sequencer.v
+SEQUENCER_DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*' -dont_use 'sky130_fd_sc_hd__probe*'
+
+sequencer: spice/wake_sequencer.spice
+
+$(SEQUENCER_NETLIST): rtl/wake_sequencer.sv
+	mkdir -p $(@D)
+	$(YOSYS) -q -l build/sequencer/yosys.log -p "\
+		read_liberty -lib $(SC_HD_LIB); \
+		read_slang rtl/wake_sequencer.sv; \
+		synth -top wake_sequencer -flatten; \
+		dfflibmap $(SEQUENCER_DONT_USE) -liberty $(SC_HD_LIB); \
+		opt; \
+		abc $(SEQUENCER_DONT_USE) -liberty $(SC_HD_LIB); \
+		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		opt_clean; \
+		insbuf -buf sky130_fd_sc_hd__buf_4 A X w:rst w:valid; \
+		opt_clean; \
+		check -assert; \
+		stat -liberty $(SC_HD_LIB); \
+		write_verilog -noattr $@"
+
+spice/wake_sequencer.spice: $(SEQUENCER_NETLIST) scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< --top wake_sequencer --cells $(SC_HD_SPICE) \
+		--ports VDD,VSS,CLK,PD,RST,VALID --source rtl/wake_sequencer.sv -o $@

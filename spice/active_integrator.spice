@@ -1,0 +1,78 @@
+* active_integrator: first integrator, a = 7 Cs / Ci = 0.3, with the merged input DAC
+* The top plates of the unit capacitors sit at VREFP in p1 and join the summing nodes in p2,
+* so the summing nodes stay at 1.3 V where the NMOS input pair has room at 1.62 V.
+.subckt active_integrator VDD VSS VINP VINN VREFP VREFN VCM IB
++ P1 P1B P1E P1EB P2 P2B P2E P2EB RST RSTB PD PDB D0 D1 D2 D3 D4 D5 D6 Y1P Y1N
+
+XOTA VDD VSS SUMP SUMN Y1P Y1N IB VCM P1 P1B P2 P2B RST RSTB PD PDB ota
+
+* integrating capacitors, summing node p feeds back from output n
+XCIP SUMP Y1N sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
+XCIN SUMN Y1P sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
+
+* unit capacitors, side p
+XCUP0 TOPP BOTP0 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUP1 TOPP BOTP1 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUP2 TOPP BOTP2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUP3 TOPP BOTP3 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUP4 TOPP BOTP4 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUP5 TOPP BOTP5 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUP6 TOPP BOTP6 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+
+* unit capacitors, side n
+XCUN0 TOPN BOTN0 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUN1 TOPN BOTN1 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUN2 TOPN BOTN2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUN3 TOPN BOTN3 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUN4 TOPN BOTN4 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUN5 TOPN BOTN5 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+XCUN6 TOPN BOTN6 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
+
+* input sampling, one bootstrap per unit
+XSIP0 VDD VSS P1 P1B VINP BOTP0 bootstrap_switch
+XSIP1 VDD VSS P1 P1B VINP BOTP1 bootstrap_switch
+XSIP2 VDD VSS P1 P1B VINP BOTP2 bootstrap_switch
+XSIP3 VDD VSS P1 P1B VINP BOTP3 bootstrap_switch
+XSIP4 VDD VSS P1 P1B VINP BOTP4 bootstrap_switch
+XSIP5 VDD VSS P1 P1B VINP BOTP5 bootstrap_switch
+XSIP6 VDD VSS P1 P1B VINP BOTP6 bootstrap_switch
+XSIN0 VDD VSS P1 P1B VINN BOTN0 bootstrap_switch
+XSIN1 VDD VSS P1 P1B VINN BOTN1 bootstrap_switch
+XSIN2 VDD VSS P1 P1B VINN BOTN2 bootstrap_switch
+XSIN3 VDD VSS P1 P1B VINN BOTN3 bootstrap_switch
+XSIN4 VDD VSS P1 P1B VINN BOTN4 bootstrap_switch
+XSIN5 VDD VSS P1 P1B VINN BOTN5 bootstrap_switch
+XSIN6 VDD VSS P1 P1B VINN BOTN6 bootstrap_switch
+
+* top plates: VREFP in p1e, summing node in p2e
+XMTRP TOPP P1EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.8 pF, about 1 kohm at ss_cold
+XMTRN TOPN P1EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.8 pF, about 1 kohm at ss_cold
+XMTSP TOPP P2EB SUMP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the integrating loop, small next to 1/gm
+XMTSN TOPN P2EB SUMN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the integrating loop, small next to 1/gm
+
+* input DAC in p2
+XDACA VDD VSS VREFP VREFN P2 P2B D0 D1 D2 D3 D4 D5 D6
++ BOTP0 BOTP1 BOTP2 BOTP3 BOTP4 BOTP5 BOTP6 BOTN0 BOTN1 BOTN2 BOTN3 BOTN4 BOTN5 BOTN6 feedback_dac
+
+* reset: summing nodes to VREFP, outputs to VCM
+XMRSP SUMP RSTB VREFP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ held for three cycles, speed is free
+XMRSN SUMN RSTB VREFP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ held for three cycles, speed is free
+
+* A bootstrap switch needs its off phase to recharge, so the output reset is split into a
+* p1 half and a p2 half, each gated by RST, and Ci stays pinned through both phases.
+XSROP1 VDD VSS R1 R1B VCM Y1P bootstrap_switch
+XSRON1 VDD VSS R1 R1B VCM Y1N bootstrap_switch
+XSROP2 VDD VSS R2 R2B VCM Y1P bootstrap_switch
+XSRON2 VDD VSS R2 R2B VCM Y1N bootstrap_switch
+XGR1 VDD VSS RST P1 R1 R1B and2
+XGR2 VDD VSS RST P2 R2 R2B and2
+
+* wiring
+CW1 SUMP VSS 50f $ wire load estimate
+CW2 SUMN VSS 50f $ wire load estimate
+CW3 Y1P VSS 80f $ wire load estimate
+CW4 Y1N VSS 80f $ wire load estimate
+CW5 TOPP VSS 40f $ wire load estimate
+CW6 TOPN VSS 40f $ wire load estimate
+.ends active_integrator
+

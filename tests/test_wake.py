@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from bealoop.table import MeasurementError, read_wrdata
+from bealoop.wake import COLUMNS, measure
+
+PERIOD = 195.3125e-9
+VDD = 1.8
+
+
+def synthetic(counts, vin_fs=0.5, valid_cycle=8, released=300e-9, vdd_current=-1e-3, ref_current=0.0, cycles=None):
+    """A wake run on a 0.1 ns grid: CLK rising at k*PERIOD, VALID up 1 ns after edge valid_cycle,
+    and the code of cycle k (latched at k*PERIOD - PERIOD/2 + 5 ns) taken from counts."""
+    cycles = cycles or valid_cycle + len(counts) + 2
+    time = np.arange(0, cycles * PERIOD, 0.1e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.where(phase < PERIOD / 2, VDD, 0.0)
+    valid = np.where(time > valid_cycle * PERIOD + 1e-9, VDD, 0.0)
+    # code held from the strobe near the falling edge of cycle k - 1 to that of cycle k
+    index = np.floor((time - PERIOD / 2 - 5e-9) / PERIOD).astype(int) + 1 - valid_cycle
+    ones = np.array([counts[i] if 0 <= i < len(counts) else 3 for i in index])
+    columns = {"time": time, "clk": clk, "valid": valid}
+    for bit in range(7):
+        columns[f"d{bit}"] = np.where(ones > bit, VDD, 0.0)
+    columns["par_vin"] = np.full_like(time, vin_fs)
+    columns["par_tpd"] = np.full_like(time, released * 1e9)
+    columns["i_vdd"] = np.full_like(time, vdd_current)
+    for pin, volts in (("refp", 1.3), ("refn", 0.5), ("cm", 0.9)):
+        columns[f"i_{pin}"] = np.full_like(time, ref_current)
+        columns[f"v_{pin}"] = np.full_like(time, volts)
+    columns["v_vdd"] = np.full_like(time, VDD)
+    return columns
+
+
+def test_known_mean_and_power():
+    counts = [5, 6] * 64  # codes 3/7 and 5/7, mean 4/7
+    figures = measure(synthetic(counts, vin_fs=0.5))
+    assert figures["mean_code"] == pytest.approx(4 / 7, abs=1e-9)
+    assert figures["mean_error_pct"] == pytest.approx((4 / 7 - 0.5) * 100, abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["valid_us"] == pytest.approx((8 * PERIOD + 1e-9 - 300e-9) * 1e6, abs=1e-3)
+    assert figures["bubbles"] == 0
+
+
+def test_window_starts_at_valid():
+    # a wrong code just before VALID and just after the window must not count
+    counts = [7] + [4] * 128 + [0]
+    columns = synthetic(counts[1:-1], vin_fs=1 / 7)
+    figures = measure(columns)
+    assert figures["mean_code"] == pytest.approx(1 / 7, abs=1e-9)
+    assert figures["mean_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_sign_of_input_counts():
+    counts = [2] * 128  # code -3/7
+    assert measure(synthetic(counts, vin_fs=-3 / 7))["mean_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert measure(synthetic(counts, vin_fs=3 / 7))["mean_error_pct"] == pytest.approx(600 / 7, rel=1e-6)
+
+
+def test_reference_power_adds():
+    figures = measure(synthetic([4] * 128, vdd_current=-1e-3, ref_current=-0.1e-3))
+    assert figures["power_mw"] == pytest.approx(1.8 + 0.13 + 0.05 + 0.09, rel=1e-3)
+
+
+def test_bubble_is_counted():
+    columns = synthetic([4] * 128)
+    columns["d6"] = np.where(columns["time"] > 20 * PERIOD, VDD, columns["d6"])
+    assert measure(columns)["bubbles"] > 0
+
+
+def test_no_valid_fails():
+    columns = synthetic([4] * 128)
+    columns["valid"][:] = 0
+    with pytest.raises(MeasurementError, match="VALID never rose"):
+        measure(columns)
+
+
+def test_short_run_fails():
+    columns = synthetic([4] * 100, cycles=8 + 110)
+    with pytest.raises(MeasurementError):
+        measure(columns)
+
+
+def write_table(path, columns, rows=None):
+    names = COLUMNS
+    lines = []
+    for i in range(len(columns["time"]) if rows is None else rows):
+        lines.append(" ".join(f"{columns['time'][i]:.6e} {columns[name][i]:.6e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_file_round_trip(tmp_path):
+    columns = synthetic([5, 6] * 64, vin_fs=0.5)
+    step = slice(None, None, 20)
+    thin = {name: values[step] for name, values in columns.items()}
+    write_table(tmp_path / "wake.dat", thin)
+    figures = measure(read_wrdata(tmp_path / "wake.dat", COLUMNS))
+    assert figures["mean_code"] == pytest.approx(4 / 7, abs=1e-9)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such"):
+        read_wrdata(tmp_path / "absent.dat", COLUMNS)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wake.dat"
+    columns = synthetic([4] * 128)
+    write_table(path, columns, rows=50)
+    text = path.read_text().splitlines()
+    text[10] = text[10].replace("e", "x", 1)
+    path.write_text("\n".join(text))
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_wrdata(path, COLUMNS)
+
+
+def test_truncated_line_fails(tmp_path):
+    path = tmp_path / "wake.dat"
+    write_table(path, synthetic([4] * 128), rows=50)
+    path.write_text(path.read_text() + "1.0e-6 0.5\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        read_wrdata(path, COLUMNS)
