@@ -6,7 +6,38 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: sequencer
+.PHONY: all setup test wake trim pd clean sequencer
+
+all: sequencer
+
+# Python packages of the measurements and tests
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
+	touch $@
+
+# measurement tests and the sequencer's RTL bench
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/wake_sequencer_tb rtl/wake_sequencer.sv tests/logic/wake_sequencer_tb.sv
+	vvp -n build/logic/wake_sequencer_tb
+
+# whole-circuit conversion at the typical corner, and the other whole-circuit benches
+wake: setup all
+	signoff sim signoff/bealoop.toml wake --corner tt --samples 0
+
+trim: setup all
+	signoff sim signoff/bealoop.toml trim --corner tt --samples 0
+
+pd: setup all
+	signoff sim signoff/bealoop.toml pd --corner ff_hot --samples 0
+
+clean:
+	rm -rf build
+
 
 # wake-up sequencer, RTL to kit cells to SPICE
 SEQUENCER_NETLIST := build/sequencer/wake_sequencer.v

@@ -21,7 +21,7 @@ RIREF iref 0 10meg
 CIREF iref 0 1p
 
 * bias and ladder
-XBIAS vdd 0 iref pd ibota ibg bias
+XBIAS vdd 0 iref pd ibota ibg ibq bias
 VOTA ibota 0 0.9
 XLAD vdd 0 vrefp vcm pd pdb t0 t1 t2 t3 t4 t5 t6 ladder
 
@@ -42,7 +42,7 @@ XCFP cfp vcm sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ about 0.21 pF
 XCFN cfn vcm sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ about 0.21 pF
 CWP outp 0 30f
 CWN outn 0 30f
-XQ vdd 0 outp outn t0 t1 t2 t3 t4 t5 t6 stb d0 d1 d2 d3 d4 d5 d6 quantizer
+XQ vdd 0 outp outn t0 t1 t2 t3 t4 t5 t6 stb ibq pd d0 d1 d2 d3 d4 d5 d6 quantizer
 VSTB stb 0 0
 CD0 d0 0 30f
 CD1 d1 0 30f

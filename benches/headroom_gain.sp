@@ -10,7 +10,7 @@ VPDB pdb 0 {vdd}
 IREF 0 iref {iref}
 RIREF iref 0 10meg
 CIREF iref 0 1p
-XBIAS vdd 0 iref pd ibota ibg bias
+XBIAS vdd 0 iref pd ibota ibg ibq bias
 VOTA ibota 0 0.9
 VINP inp 0 1.3
 VINN inn 0 1.3

@@ -19,7 +19,7 @@ VLO lo 0 0
 IREF2 0 iref2 {iref}
 RIREF2 iref2 0 10meg
 CIREF2 iref2 0 1p
-XB2 vdd 0 iref2 pd ib2 ibg2 bias
+XB2 vdd 0 iref2 pd ib2 ibg2 ibq2 bias
 RG2 vdd ibg2 50k
 VCM2 vcms2 0 {vcm}
 RCM2 vcms2 vcm2 50
@@ -41,7 +41,7 @@ CWON2 outn2 0 50f
 IREF1 0 iref1 {iref}
 RIREF1 iref1 0 10meg
 CIREF1 iref1 0 1p
-XB1 vdd 0 iref1 pd ib1 ibg1 bias
+XB1 vdd 0 iref1 pd ib1 ibg1 ibq1 bias
 RG1 vdd ibg1 50k
 VCM1 vcms1 0 {vcm}
 RCM1 vcms1 vcm1 50

@@ -16,7 +16,7 @@ VRSTB rstb 0 {vdd}
 IREF 0 iref {iref}
 RIREF iref 0 10meg
 CIREF iref 0 1p
-XB vdd 0 iref pd ib ibg bias
+XB vdd 0 iref pd ib ibg ibq bias
 RG vdd ibg 50k
 VCMS vcms 0 {vcm}
 RCM vcms vcm 50

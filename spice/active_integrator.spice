@@ -4,11 +4,12 @@
 .subckt active_integrator VDD VSS VINP VINN VREFP VREFN VCM IB
 + P1 P1B P1E P1EB P2 P2B P2E P2EB RST RSTB PD PDB D0 D1 D2 D3 D4 D5 D6 Y1P Y1N
 
-XOTA VDD VSS SUMP SUMN Y1P Y1N IB VCM P1 P1B P2 P2B RST RSTB PD PDB ota
+* The integrator inverts, so the OTA's outputs are taken crossed: Y1P - Y1N = +a (u - v).
+XOTA VDD VSS SUMP SUMN Y1N Y1P IB VCM P1 P1B P2 P2B RST RSTB PD PDB ota
 
-* integrating capacitors, summing node p feeds back from output n
-XCIP SUMP Y1N sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
-XCIN SUMN Y1P sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
+* integrating capacitors, each from its summing node to the OTA output of opposite sign
+XCIP SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
+XCIN SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
 
 * unit capacitors, side p
 XCUP0 TOPP BOTP0 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit

@@ -28,14 +28,16 @@ XMSN KICK NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4
 XMSU NK KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the loop gate down from zero current
 
 * tail reference
-XMPC NB NK VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the loop current
-XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail diode
+* A 2 um diode against 30 um tails sat in another model bin, and the tail ratio moved by
+* 15 % between corners, taking the output common mode with it.
+XMPC NB NK VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=2 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5x the loop current, so the diode can be wide
+XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ tail diode, at least 7 um to share the model bin of the tails
 
 * input pair and split tails
 XM1 OUTN INP SP VSS sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ wide and short for gm/ID near weak inversion
 XM2 OUTP INN SN VSS sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ matches XM1
-XMTP SP NB VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15x the tail diode
-XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15x the tail diode
+XMTP SP NB VSS VSS sky130_fd_pr__nfet_01v8 W=37 L=1 nf=1 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ 5.3x the tail diode
+XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=37 L=1 nf=1 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ 5.3x the tail diode
 
 * degeneration between the sources
 XRS1 SP S1 VSS sky130_fd_pr__res_high_po w=1 l=2 $ same unit as the load, so G is a ratio
@@ -43,12 +45,12 @@ XRS2 S1 S2 VSS sky130_fd_pr__res_high_po w=1 l=2 $ same unit as the load, so G i
 XRS3 S2 SN VSS sky130_fd_pr__res_high_po w=1 l=2 $ same unit as the load, so G is a ratio
 
 * fixed part of the loads
-XMLP0 OUTP NK VDD VDD sky130_fd_pr__pfet_01v8 W=108 L=2 nf=1 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 13.5x the loop current
-XMLN0 OUTN NK VDD VDD sky130_fd_pr__pfet_01v8 W=108 L=2 nf=1 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 13.5x the loop current
+XMLP0 OUTP NK VDD VDD sky130_fd_pr__pfet_01v8 W=93 L=2 nf=1 ad=26.97 as=26.97 pd=186.58 ps=186.58 $ 11.6x the loop current, sized so the CMFB pair balances
+XMLN0 OUTN NK VDD VDD sky130_fd_pr__pfet_01v8 W=93 L=2 nf=1 ad=26.97 as=26.97 pd=186.58 ps=186.58 $ 11.6x the loop current, sized so the CMFB pair balances
 
 * common-mode controlled part of the loads
-XMLP1 OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the CMFB diode
-XMLN1 OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the CMFB diode
+XMLP1 OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x the CMFB diode, short for a fast PB node
+XMLN1 OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x the CMFB diode, short for a fast PB node
 
 * load resistor with its centre tap
 XRLP1 OUTP LP1 VSS sky130_fd_pr__res_high_po w=1 l=2 $ load unit
@@ -109,10 +111,13 @@ XRLN27 LN26 LN27 VSS sky130_fd_pr__res_high_po w=1 l=2 $ load unit
 XRLN28 LN27 CM VSS sky130_fd_pr__res_high_po w=1 l=2 $ load unit
 
 * common-mode amplifier, its diode sets PB
-XMCT CT NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the tail diode
-XMC1 VDD CM CT VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
-XMC2 PB VCMREF CT VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
-XMCD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ CMFB diode
+* At ss the pair sits only 0.05 V above triode, so the sense side gets a matching diode
+* instead of a drain at VDD. Otherwise its higher drain voltage shows up as an offset.
+XMCT CT NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.3x the tail diode, half the current of the controlled loads
+XMC1 CD CM CT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, short for gm with little gate load on CM
+XMC2 PB VCMREF CT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
+XMCD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ CMFB diode, short for a fast PB node
+XMCE CD CD VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMCD
 
 * power-down
 XMPD1 IB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias gate to VDD

@@ -64,7 +64,7 @@ RY1P y1p_src y1p 200
 VY1N y1n_src 0 {{vcm - 0.6*0.8/7/2}}
 RY1N y1n_src y1n 200
 
-XBIAS vdd 0 iref pd ibota ibg bias
+XBIAS vdd 0 iref pd ibota ibg ibq bias
 RBIASOTA vdd ibota 40k
 XCLK vdd 0 clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb stb clock_generator
 XLAD vdd 0 vrefp vcm pd pdb t0 t1 t2 t3 t4 t5 t6 ladder
@@ -89,8 +89,9 @@ SY2P y2p_init y2p hold 0 bench_switch
 SY2N y2n_init y2n hold 0 bench_switch
 
 * quantizer comparators load G
-XQ vdd 0 gop gon t0 t1 t2 t3 t4 t5 t6 stb q0 q1 q2 q3 q4 q5 q6 quantizer
+XQ vdd 0 gop gon t0 t1 t2 t3 t4 t5 t6 stb ibq pd q0 q1 q2 q3 q4 q5 q6 quantizer
 
+.option klu
 .tran 1n {stop} 0 5n
 .control
 set wr_singlescale
