@@ -52,6 +52,8 @@ CD4 d4 0 30f
 CD5 d5 0 30f
 CD6 d6 0 30f
 
+* Trapezoidal integration rings in the supply current from step to step, by 10 % here.
+.option method=gear
 .tran 1n {t_stop}
 .control
 save i(VDDG) v(outp) v(outn) v(t3)

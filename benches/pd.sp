@@ -42,7 +42,8 @@ CL0 d0 0 20f
 CLV valid 0 20f
 
 * ten clock cycles after a settling microsecond
-.tran 1n 2.953125u
+.option klu
+.tran 1n 2.953125u 0 10n
 .meas tran i_vdd avg i(VDD) from=1u to=2.953125u
 .meas tran i_refp avg i(VREFP_SRC) from=1u to=2.953125u
 .meas tran i_refn avg i(VREFN_SRC) from=1u to=2.953125u

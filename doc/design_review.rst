@@ -88,3 +88,43 @@ First review
      - Numbers corrected in the plan.
      - ``trim`` prints ``pole_uncompensated`` (Cf fed from the ladder centre instead of G), row
        ``pole_uncompensated``
+
+Second review
+-------------
+
+A second reading of the plan against the specification, with nothing simulated, gave three more
+cases. Each was checked with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 12
+     - The OTA's offset adds one-to-one to the input, since the first integrator has no auto-zero.
+       Full scale is 0.8 V, so the 1 % mean-code limit is 8 mV, and up to 0.33 % goes to the window
+       error. An ordinary untrimmed folded cascode with 6 mV of offset would miss the limit, and the
+       wake runs have no mismatch.
+     - can break the mean-code row
+     - The offset is budgeted at 4 mV (3 sigma) and measured on fixed-seed mismatch samples at every
+       corner. The OTA's folding sources and sinks are sized for it.
+     - ``ota_offset`` with 10 samples at every corner, row ``ota_offset``
+   * - 13
+     - The SNDR model leaves out sampling-switch distortion and reference settling, which could cost
+       10 dB without moving any other row.
+     - can break the SNDR row
+     - Not built yet: the model does not exist. The model must take a fitted charge error from a
+       transistor bench of the input switches, reference switches and first integrator, stepped in
+       input level and DAC code at each corner.
+     - listed in ``signoff/pending`` with the model
+   * - 14
+     - Only tt ran the earliest reset release. At a slow corner G and the ladder may still be settling
+       at the earliest release, so the first codes are wrong and y1 starts the window far from its
+       value, which moves the mean by 1.6 %.
+     - can break the mean-code row
+     - A wake run at +0.37 of full scale with PD falling 1 ns before a CLK edge at every other corner.
+     - ``wake`` at ss_cold, ss_hot and ff_hot, row ``mean_code_error_early``

@@ -111,8 +111,8 @@ XRLN27 LN26 LN27 VSS sky130_fd_pr__res_high_po w=1 l=2 $ load unit
 XRLN28 LN27 CM VSS sky130_fd_pr__res_high_po w=1 l=2 $ load unit
 
 * common-mode amplifier, its diode sets PB
-* At ss the pair sits only 0.05 V above triode, so the sense side gets a matching diode
-* instead of a drain at VDD. Otherwise its higher drain voltage shows up as an offset.
+* At ss_cold the reference side has about 0.05 V across it and runs in triode. The sense
+* side gets a matching diode instead of a drain at VDD, which showed up as an offset.
 XMCT CT NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.3x the tail diode, half the current of the controlled loads
 XMC1 CD CM CT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, short for gm with little gate load on CM
 XMC2 PB VCMREF CT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side

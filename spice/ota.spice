@@ -2,35 +2,38 @@
 .subckt ota VDD VSS INP INN OUTP OUTN IB VCM P1 P1B P2 P2B RST RSTB PD PDB
 
 * bias from the 20 uA sunk at IB
-XMPB IBC IB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=1.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA, unit density of the folding sources
-XMPBC IB VCPS IBC VDD sky130_fd_pr__pfet_01v8 W=6.6 L=0.35 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78 $ gives the diode the drain voltage of the folding sources
+XMPB IBC IB VDD VDD sky130_fd_pr__pfet_01v8 W=22.8 L=1 nf=1 ad=6.61 as=6.61 pd=46.18 ps=46.18 $ 20 uA, density of the folding sources at their L
+XMPBC IB VCPS IBC VDD sky130_fd_pr__pfet_01v8 W=15.6 L=0.35 nf=1 ad=4.52 as=4.52 pd=31.78 ps=31.78 $ density of the cascodes, so the diode sees the drain voltage of the folding sources
 * The two mirrors below have no cascode: a cascode gated by VCPS, which itself comes from
 * VBN, would give the bias a second state with no current.
-XMPM1 VBN IB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA into the NMOS reference
-XMPM2 VCN IB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA into the NMOS cascode bias
-XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, unit density of tail and sinks
+XMPM1 VBN IB VDD VDD sky130_fd_pr__pfet_01v8 W=11.4 L=1 nf=1 ad=3.31 as=3.31 pd=23.38 ps=23.38 $ 10 uA into the NMOS reference, same L as the diode
+XMPM2 VCN IB VDD VDD sky130_fd_pr__pfet_01v8 W=11.4 L=1 nf=1 ad=3.31 as=3.31 pd=23.38 ps=23.38 $ 10 uA into the NMOS cascode bias, same L as the diode
+XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, L of tail and sinks
 XMNCB VCN VCN RNS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.35 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ cascode density
 XRN RNS VSS VSS sky130_fd_pr__res_high_po w=1 l=93 $ 30 kohm, sinks get 0.3 V of drain swing
 XMN3 VCPS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA out of the PMOS cascode bias
-XMPCB VCPS VCPS RPS VDD sky130_fd_pr__pfet_01v8 W=32 L=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode density
-XRP VDD RPS VSS sky130_fd_pr__res_high_po w=1 l=111 $ 30 kohm, folding sources get 0.3 V
+* The PMOS cascode bias diode runs at half the cascode density, so its gate sits lower
+* by an amount that grows with temperature. That cancels most of the rise of XRP with
+* temperature and keeps the folding sources 70 to 120 mV clear of Vdsat at every corner.
+XMPCB VCPS VCPS RPS VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the cascode density
+XRP VDD RPS VSS sky130_fd_pr__res_high_po w=1 l=90 $ 29 kohm, about 0.26 V across the folding sources at tt
 
 * input pair and tail
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=150 L=2 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 180 uA, sixteen reference units on an uncascoded 11 uA
-XMIP FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ low Vgs for the tail at ss_cold, long for flicker noise
-XMIN FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ low Vgs for the tail at ss_cold, long for flicker noise
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=180 L=2 nf=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 240 uA, 22.5 reference units, long like the sinks
+XMIP FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ area for offset, weak inversion for gm, long for flicker noise
+XMIN FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ area for offset, weak inversion for gm, long for flicker noise
 
 * folding sources under CMFB control, and PMOS cascodes
-XMPFP FOLDP CTL VDD VDD sky130_fd_pr__pfet_01v8 W=210 L=1.5 nf=1 ad=60.9 as=60.9 pd=420.58 ps=420.58 $ 175 uA, low Vdsat for 0.3 V
-XMPFN FOLDN CTL VDD VDD sky130_fd_pr__pfet_01v8 W=210 L=1.5 nf=1 ad=60.9 as=60.9 pd=420.58 ps=420.58 $ 175 uA, low Vdsat for 0.3 V
-XMPCP OUTP VCPS FOLDP VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 65 uA, fast folding pole
-XMPCN OUTN VCPS FOLDN VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 65 uA, fast folding pole
+XMPFP FOLDP CTL VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ 170 uA, area for offset, gate area kept small for wake-up
+XMPFN FOLDN CTL VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ 170 uA, area for offset, gate area kept small for wake-up
+XMPCP OUTP VCPS FOLDP VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, wide for a low Vdsat at 1.1 V out and ss_hot
+XMPCN OUTN VCPS FOLDN VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, wide for a low Vdsat at 1.1 V out and ss_hot
 
 * NMOS cascodes and sinks
-XMNCP OUTP VCN SINKP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 65 uA
-XMNCN OUTN VCN SINKN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 65 uA
-XMSP SINKP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 65 uA, with half the tail it matches the folding sources
-XMSN SINKN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 65 uA, with half the tail it matches the folding sources
+XMNCP OUTP VCN SINKP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 50 uA
+XMNCN OUTN VCN SINKN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 50 uA
+XMSP SINKP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, long and wide for offset
+XMSN SINKN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, long and wide for offset
 
 * CMFB: Cc senses the outputs, Cs carries VCM against the PMOS bias in p2 and joins Cc in p1
 * The control node sits at a PMOS gate level (0.35 V at ss_cold, under 1 V at ff_hot), which
