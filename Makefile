@@ -64,4 +64,5 @@ $(SEQUENCER_NETLIST): rtl/wake_sequencer.sv
 
 spice/wake_sequencer.spice: $(SEQUENCER_NETLIST) scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< --top wake_sequencer --cells $(SC_HD_SPICE) \
-		--ports VDD,VSS,CLK,PD,RST,VALID --source rtl/wake_sequencer.sv -o $@
+		--ports VDD,VSS,CLK,PD,RST,VALID --clock-buffer CLK:sky130_fd_sc_hd__clkbuf_4 \
+		--source rtl/wake_sequencer.sv -o $@

@@ -42,7 +42,7 @@ CL0 d0 0 20f
 CLV valid 0 20f
 
 * ten clock cycles after a settling microsecond
-.option klu
+.option klu xmu=0.4
 .tran 1n 2.953125u 0 10n
 .meas tran i_vdd avg i(VDD) from=1u to=2.953125u
 .meas tran i_refp avg i(VREFP_SRC) from=1u to=2.953125u

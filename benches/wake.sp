@@ -50,7 +50,9 @@ CL1 d1 0 20f
 CL0 d0 0 20f
 CLV valid 0 20f
 
-.option reltol=1e-3 klu vntol=1e-5 abstol=1e-10 chgtol=1e-13
+* Damped trapezoidal integration with a tight truncation limit: with the default trtol the
+* kit flops lose their state at ff_hot, and Gear gives comparator bubbles.
+.option reltol=1e-3 klu vntol=1e-5 abstol=1e-10 chgtol=1e-13 xmu=0.4 trtol=2
 .tran 0.5n 26.95u 0 10n
 .control
 save v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)

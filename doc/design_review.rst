@@ -24,7 +24,7 @@ First review
      - breaks every row at ss_cold
      - Every switch passing 0.6 to 1.25 V is a ``bootstrap_switch`` with its own boost capacitor.
        Levels at 1.3 V (VREFP, summing nodes, y2) use wide PMOS, VREFN uses NMOS. The OTA's CMFB
-       control node sits at 0.34 V at ss_cold and uses plain gates (see the OTA notes).
+       control node sits near 0.35 V at ss_cold and uses plain gates (see the OTA notes).
      - ``switches`` bench at ss_cold, rows ``switch_ron_bootstrap``, ``switch_ron_bootstrap_high``,
        ``switch_ron_pmos``, ``switch_ron_nmos``
    * - 2

@@ -6,8 +6,8 @@
 .subckt trim_array VDD VSS AP AN VLC VREFP P1E P2E P2EB TRIM0 TRIM1 TRIM2
 
 * base, always switched
-XCF0P AP BP0 sky130_fd_pr__cap_mim_m3_1 W=8.81 L=8.81 $ Cf at code 0, 0.161 pF: centre between codes 3 and 4 with G and the switch parasitics
-XCF0N AN BN0 sky130_fd_pr__cap_mim_m3_1 W=8.81 L=8.81 $ Cf at code 0, 0.161 pF
+XCF0P AP BP0 sky130_fd_pr__cap_mim_m3_1 W=8.87 L=8.87 $ Cf at code 0, 0.163 pF: centre between codes 3 and 4 with G and the switch parasitics
+XCF0N AN BN0 sky130_fd_pr__cap_mim_m3_1 W=8.87 L=8.87 $ Cf at code 0, 0.163 pF
 XSB0P VDD VSS P1E P1EB0 VLC BP0 bootstrap_switch
 XSB0N VDD VSS P1E P1EB0 VLC BN0 bootstrap_switch
 XMR0P BP0 P2EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.18 pF at 1.3 V, a few ns

@@ -91,7 +91,7 @@ SY2N y2n_init y2n hold 0 bench_switch
 * quantizer comparators load G
 XQ vdd 0 gop gon t0 t1 t2 t3 t4 t5 t6 stb ibq pd q0 q1 q2 q3 q4 q5 q6 quantizer
 
-.option klu
+.option klu xmu=0.4
 .tran 1n {stop} 0 5n
 .control
 set wr_singlescale

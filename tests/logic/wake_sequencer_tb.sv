@@ -86,6 +86,8 @@ module wake_sequencer_tb;
         release_at(150.0, 9);
 
         $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "wake_sequencer_tb: %0d checks failed", failed);
         $finish;
     end
 
