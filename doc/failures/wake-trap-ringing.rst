@@ -13,8 +13,13 @@ racing their captures. Two things were found.
    10 ns (KLU, vntol 10 uV, abstol 100 pA). With trapezoidal integration the kit's flops lost their
    state at ff_hot. The sequencer's bench failed the same way once it was given these options, and
    passed again with a 0.5 ns step limit, with Gear integration, or with trapezoidal integration
-   damped by xmu = 0.4. In the whole circuit only Gear kept the counter right at ff_hot, so the wake
-   deck uses Gear. It costs about 40 % more time than trapezoidal integration.
+   damped by xmu = 0.4. Saving the flops' nets in the whole circuit showed count_0 starting to fall
+   at a clock edge and swinging back, with nets ringing above VDD, so the steps across the clock edge
+   were too long for trapezoidal integration. Gear kept the counter right, but at tt it gave a mean
+   error of 1.96 % at +0.37 and thermometer bubbles in up to 13 of the 128 codes, against 0.05 % and
+   at most 2 bubbles with trapezoidal integration. The wake deck now keeps xmu = 0.4 and tightens the
+   truncation-error limit to trtol = 2 (from 7), which counted right at ff_hot for about 40 % more
+   time than before.
 2. The clock edge. The flops took CLK straight from the pin, whose edge is 1 ns through 50 ohm, while
    the counter's path from Q back to D is short. The sequencer netlist now drives every flop through
    one clkbuf_4, as a clock tree would, which the generator inserts (``--clock-buffer``).

@@ -94,44 +94,34 @@ XQ vdd 0 gop gon t0 t1 t2 t3 t4 t5 t6 stb ibq pd q0 q1 q2 q3 q4 q5 q6 quantizer
 .option klu xmu=0.4
 .tran 1n {stop} 0 5n
 .control
-set wr_singlescale
 save v(y2p) v(y2n)
-set compensated = 1
-foreach code 0 1 2 3 4 5 6 7
-  foreach sign 1 -1
-    alterparam code = $code
-    alterparam sign = $sign
-    alterparam compensated = $compensated
-    reset
-    run
-    let y2d = v(y2p) - v(y2n)
-    {meas}
-  end
-end
-set compensated = 0
-set code = {centre}
-foreach sign 1 -1
-  alterparam code = $code
-  alterparam sign = $sign
-  alterparam compensated = $compensated
-  reset
-  run
-  let y2d = v(y2p) - v(y2n)
-  {meas}
-end
+{runs}
 .endc
 .end
 """
 
 
+RUN = """alterparam code = {code}
+alterparam sign = {sign}
+alterparam compensated = {compensated}
+reset
+run
+let y2d = v(y2p) - v(y2n)
+{measures}"""
+
+
 def deck(header, netlist):
-    measures = "\n    ".join(
-        f"meas tran y{n} find y2d at={n * PERIOD + SAMPLE_IN_CYCLE:.6e}\n"
-        f"    echo \"trim_sample comp=$compensated code=$code sign=$sign n={n} y=$&y{n}\""
-        for n in range(CYCLES))
+    cases = [(1, code, sign) for code in CODES for sign in (1, -1)] + [(0, CENTRE_CODE, sign) for sign in (1, -1)]
+    runs = []
+    for compensated, code, sign in cases:
+        measures = "\n".join(
+            f"meas tran y{n} find y2d at={n * PERIOD + SAMPLE_IN_CYCLE:.6e}\n"
+            f"echo \"trim_sample comp={compensated} code={code} sign={sign} n={n} y=$&y{n}\""
+            for n in range(CYCLES))
+        runs.append(RUN.format(code=code, sign=sign, compensated=compensated, measures=measures))
     stop = (CYCLES - 1) * PERIOD + SAMPLE_IN_CYCLE + 5e-9
     return DECK.format(header=header, netlist=netlist, period=PERIOD, start=START, stop=f"{stop:.6e}",
-                       centre=CENTRE_CODE, meas=measures)
+                       runs="\n".join(runs))
 
 
 SAMPLE = re.compile(r"^trim_sample comp=(\d+) code=(\d+) sign=(-?1) n=(\d+) y=(\S*)\s*$")
