@@ -127,4 +127,5 @@ cases. Each was checked with the shortest run that could show it.
        value, which moves the mean by 1.6 %.
      - can break the mean-code row
      - A wake run at +0.37 of full scale with PD falling 1 ns before a CLK edge at every other corner.
+       The case did not show: the worst mean error of these runs was 0.84 % at ss_cold.
      - ``wake`` at ss_cold, ss_hot and ff_hot, row ``mean_code_error_early``
