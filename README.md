@@ -78,7 +78,7 @@ configuration in `signoff/`.
 The wake deck simulates the whole macro for 26.95 us from PD release (about 1,400 transistors).
 In the CI run above its transient analysis took 987 to 1286 s per run (16.5 to 21.4 minutes), with
 nine such runs sharing eight cores. That is more than the 15 CPU-minutes it should take, and it stays
-on the pending list. The whole `.ci/run` took 2254 s.
+on the pending list. The whole `.ci/run` took 2254 s in the working tree and 2407 s on a clean clone.
 
 ## Ports
 
