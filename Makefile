@@ -1,14 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS ?= yosys
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup test wake trim pd clean sequencer
+.PHONY: all setup test wake trim pd clean sequencer layout plots
 
-all: sequencer
+all: sequencer layout
 
 # Python packages of the measurements and tests
 setup: build/setup.stamp
@@ -66,3 +67,25 @@ spice/wake_sequencer.spice: $(SEQUENCER_NETLIST) scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< --top wake_sequencer --cells $(SC_HD_SPICE) \
 		--ports VDD,VSS,CLK,PD,RST,VALID --clock-buffer CLK:sky130_fd_sc_hd__clkbuf_4 \
 		--source rtl/wake_sequencer.sv -o $@
+
+
+# drawn core, one Magic Tcl script a block, written to build/layout/CELL.gds
+MAGIC ?= magic
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+build/layout/passive_integrator.gds: build/layout/trim_array.gds
+
+# layout pictures for the datasheet
+plots: $(LAYOUTS:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds scripts/layout_png.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/layout_png.py $< $@

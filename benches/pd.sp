@@ -1,6 +1,8 @@
 Bealoop supply current under power-down with CLK running
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bealoop.spice
+.include ../spice/active_integrator.spice
+.include ../spice/trim_array.spice
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 vcm=0.9 iref=10u
 .param tclk=195.3125n

@@ -16,19 +16,64 @@ XCG vdd 0 clk pd ck ckb p1e p1eb p2 p2b p2e p2eb stb clock_generator
 CCK ck 0 0.5p
 CCKB ckb 0 0.5p
 
-* bootstrap switches at 0.9, 1.1 and 1.3 V
+* bootstrap switches at 0.9, 1.1 and 1.3 V, each boost circuit driving a group of eight
 VIN09 in09 0 0.9
-XB09 vdd 0 ck ckb in09 out09 bootstrap_switch
+XB09 vdd 0 ck ckb in09 gate09 bootstrap_switch
+XS09 in09 gate09 out09 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS09L1 in09 gate09 load09_1 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC09L1 load09_1 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS09L2 in09 gate09 load09_2 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC09L2 load09_2 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS09L3 in09 gate09 load09_3 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC09L3 load09_3 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS09L4 in09 gate09 load09_4 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC09L4 load09_4 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS09L5 in09 gate09 load09_5 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC09L5 load09_5 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS09L6 in09 gate09 load09_6 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC09L6 load09_6 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS09L7 in09 gate09 load09_7 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC09L7 load09_7 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 CL09 out09 0 1p
 IL09 out09 0 {itest}
 
 VIN11 in11 0 1.1
-XB11 vdd 0 ck ckb in11 out11 bootstrap_switch
+XB11 vdd 0 ck ckb in11 gate11 bootstrap_switch
+XS11 in11 gate11 out11 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS11L1 in11 gate11 load11_1 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC11L1 load11_1 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS11L2 in11 gate11 load11_2 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC11L2 load11_2 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS11L3 in11 gate11 load11_3 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC11L3 load11_3 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS11L4 in11 gate11 load11_4 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC11L4 load11_4 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS11L5 in11 gate11 load11_5 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC11L5 load11_5 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS11L6 in11 gate11 load11_6 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC11L6 load11_6 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS11L7 in11 gate11 load11_7 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC11L7 load11_7 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 CL11 out11 0 1p
 IL11 out11 0 {itest}
 
 VIN13 in13 0 1.3
-XB13 vdd 0 ck ckb in13 out13 bootstrap_switch
+XB13 vdd 0 ck ckb in13 gate13 bootstrap_switch
+XS13 in13 gate13 out13 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS13L1 in13 gate13 load13_1 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC13L1 load13_1 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS13L2 in13 gate13 load13_2 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC13L2 load13_2 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS13L3 in13 gate13 load13_3 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC13L3 load13_3 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS13L4 in13 gate13 load13_4 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC13L4 load13_4 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS13L5 in13 gate13 load13_5 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC13L5 load13_5 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS13L6 in13 gate13 load13_6 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC13L6 load13_6 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XS13L7 in13 gate13 load13_7 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC13L7 load13_7 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 CL13 out13 0 1p
 IL13 out13 0 {itest}
 

@@ -1,6 +1,8 @@
 Bealoop wake-up from power-down and 128-code mean at a DC input
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bealoop.spice
+.include ../spice/active_integrator.spice
+.include ../spice/trim_array.spice
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 vcm=0.9 iref=10u
 .param vin_fs=0.37 pd_phase_ns=1
