@@ -7,7 +7,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup test wake trim pd clean sequencer layout plots
+.PHONY: all setup test wake wake-numerics trim pd clean sequencer layout plots
 
 all: sequencer layout
 
@@ -26,9 +26,18 @@ test: setup all
 	iverilog -g2012 -o build/logic/wake_sequencer_tb rtl/wake_sequencer.sv tests/logic/wake_sequencer_tb.sv
 	vvp -n build/logic/wake_sequencer_tb
 
-# whole-circuit conversion at the typical corner, and the other whole-circuit benches
+# whole-circuit conversion at the typical corner: VALID from the latest release, then 128 codes
+# at +0.37 of full scale from the earliest release
+WAKE_ONE := --at vin_fs=0.37 --at pd_phase_ns=-1
+
 wake: setup all
-	signoff sim signoff/bealoop.toml wake --corner tt --samples 0
+	signoff sim signoff/bealoop.toml wake --corner tt $(WAKE_ONE) --out build/wake
+
+# m* at the deck's error control against ten times tighter, at tt and ff_hot
+wake-numerics: setup all
+	signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) --out build/numerics/normal
+	BEALOOP_WAKE_RELTOL=1e-5 signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) --out build/numerics/tight
+	PYTHONPATH=python $(PYTHON) -m bealoop.numerics build/numerics/normal build/numerics/tight | tee build/numerics/table.md
 
 trim: setup all
 	signoff sim signoff/bealoop.toml trim --corner tt --samples 0

@@ -19,6 +19,28 @@ XG vdd 0 inp inn outp outn vcmref ibg pd pdb gain_stage
 CLP outp 0 0.3p
 CLN outn 0 0.3p
 
+* Replicas of the signal-path devices, driven at the voltages that G's own devices see.
+* The extracted netlist renames its devices, so their own vdsat can't be probed there.
+ED1 rd1 0 outn 0 1
+ES1 rs1 0 xg.sp 0 1
+EG1 rg1 0 inp 0 1
+XR1 rd1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48
+ED2 rd2 0 outp 0 1
+ES2 rs2 0 xg.sn 0 1
+EG2 rg2 0 inn 0 1
+XR2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48
+EDTP rdtp 0 xg.sp 0 1
+EGT rgt 0 xg.nb 0 1
+XRTP rdtp rgt 0 0 sky130_fd_pr__nfet_01v8 W=37 L=1 nf=5 ad=6.438 as=6.438 pd=46.14 ps=46.14
+EDTN rdtn 0 xg.sn 0 1
+XRTN rdtn rgt 0 0 sky130_fd_pr__nfet_01v8 W=37 L=1 nf=5 ad=6.438 as=6.438 pd=46.14 ps=46.14
+EGL rgl 0 xg.nk 0 1
+XRLP0 rd2 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=93 L=2 nf=12 ad=13.485 as=26.97 pd=96.48 ps=192.96
+XRLN0 rd1 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=93 L=2 nf=12 ad=13.485 as=26.97 pd=96.48 ps=192.96
+EGC rgc 0 xg.pb 0 1
+XRLP1 rd2 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XRLN1 rd1 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
 .control
 op
 
@@ -26,21 +48,21 @@ op
 * The kit's devices are BSIM4 instances inside a subcircuit, reached as m.<path>.msky130_fd_pr__*.
 * ngspice 45 reports vds and vdsat of a pfet with the nfet's sign, both positive in saturation.
 let margin = 10
-let m_xm1 = @m.xg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm1 = @m.xr1.msky130_fd_pr__nfet_01v8[vds] - @m.xr1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = min(margin, m_xm1)
-let m_xm2 = @m.xg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm2 = @m.xr2.msky130_fd_pr__nfet_01v8[vds] - @m.xr2.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = min(margin, m_xm2)
-let m_xmtp = @m.xg.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xmtp = @m.xrtp.msky130_fd_pr__nfet_01v8[vds] - @m.xrtp.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = min(margin, m_xmtp)
-let m_xmtn = @m.xg.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xmtn = @m.xrtn.msky130_fd_pr__nfet_01v8[vds] - @m.xrtn.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = min(margin, m_xmtn)
-let m_xmlp0 = @m.xg.xmlp0.msky130_fd_pr__pfet_01v8[vds] - @m.xg.xmlp0.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmlp0 = @m.xrlp0.msky130_fd_pr__pfet_01v8[vds] - @m.xrlp0.msky130_fd_pr__pfet_01v8[vdsat]
 let margin = min(margin, m_xmlp0)
-let m_xmln0 = @m.xg.xmln0.msky130_fd_pr__pfet_01v8[vds] - @m.xg.xmln0.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmln0 = @m.xrln0.msky130_fd_pr__pfet_01v8[vds] - @m.xrln0.msky130_fd_pr__pfet_01v8[vdsat]
 let margin = min(margin, m_xmln0)
-let m_xmlp1 = @m.xg.xmlp1.msky130_fd_pr__pfet_01v8[vds] - @m.xg.xmlp1.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmlp1 = @m.xrlp1.msky130_fd_pr__pfet_01v8[vds] - @m.xrlp1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin = min(margin, m_xmlp1)
-let m_xmln1 = @m.xg.xmln1.msky130_fd_pr__pfet_01v8[vds] - @m.xg.xmln1.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmln1 = @m.xrln1.msky130_fd_pr__pfet_01v8[vds] - @m.xrln1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin = min(margin, m_xmln1)
 print m_xm1 m_xmtp m_xmlp0 m_xmlp1
 let g_sat_margin_mv = 1000 * margin

@@ -3,10 +3,23 @@ Bealoop wake-up from power-down and 128-code mean at a DC input
 .include ../spice/bealoop.spice
 .include ../spice/active_integrator.spice
 .include ../spice/trim_array.spice
+.include ../spice/bias.spice
+.include ../spice/clock_generator.spice
+.include ../spice/bootstrap_switch.spice
+.include ../spice/and2.spice
+.include ../spice/ota.spice
+.include ../spice/feedback_dac.spice
+.include ../spice/passive_integrator.spice
+.include ../spice/gain_stage.spice
+.include ../spice/ladder.spice
+.include ../spice/comparator.spice
+.include ../spice/quantizer.spice
+.include ../spice/wake_sequencer.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 vcm=0.9 iref=10u
-.param vin_fs=0.37 pd_phase_ns=1
-.param trim2=1 trim1=0 trim0=0
+.param vin_fs=0.37 pd_phase_ns=-1
+.param trim2=0 trim1=1 trim0=0
 .param tclk=195.3125n
 .param tedge={tclk + 0.5n}
 
@@ -23,22 +36,22 @@ RIREF iref 0 10meg
 CIREF iref 0 1p
 
 * input, DC at vin_fs of the 0.8 V full scale
-VINP_SRC inp_src 0 {vcm + {vin_fs}*0.4}
+VINP_SRC inp_src 0 {vcm + vin_fs*0.4}
 RINP inp_src vinp 50
-VINN_SRC inn_src 0 {vcm - {vin_fs}*0.4}
+VINN_SRC inn_src 0 {vcm - vin_fs*0.4}
 RINN inn_src vinn 50
 
 * clock and power-down, PD falling pd_phase_ns after the middle of a rising edge
 VCLK clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 RCLK clk_src clk 50
-VPD pd 0 pwl(0 {vdd} {tedge + {pd_phase_ns}*1n - 0.5n} {vdd} {tedge + {pd_phase_ns}*1n + 0.5n} 0)
+VPD pd 0 pwl(0 {vdd} {tedge + pd_phase_ns*1n - 0.5n} {vdd} {tedge + pd_phase_ns*1n + 0.5n} 0)
 VT2 trim2 0 {trim2*vdd}
 VT1 trim1 0 {trim1*vdd}
 VT0 trim0 0 {trim0*vdd}
 
-* figures the post step needs, carried as node voltages
+* figures the measurement needs, carried as node voltages
 VPAR1 par_vin 0 {vin_fs}
-VPAR2 par_tpd 0 {(tedge + {pd_phase_ns}*1n)*1e9}
+VPAR2 par_tpd 0 {(tedge + pd_phase_ns*1n)*1e9}
 
 XDUT vdd 0 vinp vinn vrefp vrefn vcm iref clk pd trim2 trim1 trim0 d6 d5 d4 d3 d2 d1 d0 valid bealoop
 
@@ -52,14 +65,13 @@ CL1 d1 0 20f
 CL0 d0 0 20f
 CLV valid 0 20f
 
-* Damped trapezoidal integration with a tight truncation limit: with the default trtol the
-* kit flops lose their state at ff_hot, and Gear gives comparator bubbles.
-.option reltol=1e-3 klu vntol=1e-5 abstol=1e-10 chgtol=1e-13 xmu=0.4 trtol=2
+.option reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-13 xmu=0.4 trtol=2
 .tran 0.5n 26.95u 0 10n
 .control
-save v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
+set num_threads=1
+save v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
 run
 rusage totiter traniter tranpoints trantime
-wrdata wake.dat v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
+wrdata wake.dat v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
 .endc
 .end

@@ -8,8 +8,19 @@
 XOTA VDD VSS SUMP SUMN Y1N Y1P IB VCM P1 P1B P2 P2B RST RSTB PD PDB ota
 
 * integrating capacitors, each from its summing node to the OTA output of opposite sign
-XCIP SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
-XCIN SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
+* Six units a side, because the kit's generator draws at most 30 um a side.
+XCIP0 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIP1 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIP2 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIP3 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIP4 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIP5 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIN0 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIN1 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIN2 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIN3 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIN4 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
+XCIN5 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 6 x 1.556 pF = 9.33 pF
 
 * unit capacitors, side p
 XCUP0 TOPP BOTP0 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
@@ -29,21 +40,23 @@ XCUN4 TOPN BOTN4 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
 XCUN5 TOPN BOTN5 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
 XCUN6 TOPN BOTN6 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
 
-* input sampling, one bootstrap per unit
-XSIP0 VDD VSS P1 P1B VINP BOTP0 bootstrap_switch
-XSIP1 VDD VSS P1 P1B VINP BOTP1 bootstrap_switch
-XSIP2 VDD VSS P1 P1B VINP BOTP2 bootstrap_switch
-XSIP3 VDD VSS P1 P1B VINP BOTP3 bootstrap_switch
-XSIP4 VDD VSS P1 P1B VINP BOTP4 bootstrap_switch
-XSIP5 VDD VSS P1 P1B VINP BOTP5 bootstrap_switch
-XSIP6 VDD VSS P1 P1B VINP BOTP6 bootstrap_switch
-XSIN0 VDD VSS P1 P1B VINN BOTN0 bootstrap_switch
-XSIN1 VDD VSS P1 P1B VINN BOTN1 bootstrap_switch
-XSIN2 VDD VSS P1 P1B VINN BOTN2 bootstrap_switch
-XSIN3 VDD VSS P1 P1B VINN BOTN3 bootstrap_switch
-XSIN4 VDD VSS P1 P1B VINN BOTN4 bootstrap_switch
-XSIN5 VDD VSS P1 P1B VINN BOTN5 bootstrap_switch
-XSIN6 VDD VSS P1 P1B VINN BOTN6 bootstrap_switch
+* input sampling, one boost circuit a side
+XBIP VDD VSS P1 P1B VINP GIP bootstrap_switch
+XBIN VDD VSS P1 P1B VINN GIN bootstrap_switch
+XSIP0 VINP GIP BOTP0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIP1 VINP GIP BOTP1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIP2 VINP GIP BOTP2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIP3 VINP GIP BOTP3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIP4 VINP GIP BOTP4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIP5 VINP GIP BOTP5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIP6 VINP GIP BOTP6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIN0 VINN GIN BOTN0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIN1 VINN GIN BOTN1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIN2 VINN GIN BOTN2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIN3 VINN GIN BOTN3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIN4 VINN GIN BOTN4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIN5 VINN GIN BOTN5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIN6 VINN GIN BOTN6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
 
 * top plates: VREFP in p1e, summing node in p2e
 XMTRP TOPP P1EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.8 pF, about 1 kohm at ss_cold
@@ -61,10 +74,12 @@ XMRSN SUMN RSTB VREFP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.1
 
 * A bootstrap switch needs its off phase to recharge, so the output reset is split into a
 * p1 half and a p2 half, each gated by RST, and Ci stays pinned through both phases.
-XSROP1 VDD VSS R1 R1B VCM Y1P bootstrap_switch
-XSRON1 VDD VSS R1 R1B VCM Y1N bootstrap_switch
-XSROP2 VDD VSS R2 R2B VCM Y1P bootstrap_switch
-XSRON2 VDD VSS R2 R2B VCM Y1N bootstrap_switch
+XBR1 VDD VSS R1 R1B VCM GR1 bootstrap_switch
+XBR2 VDD VSS R2 R2B VCM GR2 bootstrap_switch
+XSROP1 VCM GR1 Y1P VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ held for three cycles, speed is free
+XSRON1 VCM GR1 Y1N VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ held for three cycles, speed is free
+XSROP2 VCM GR2 Y1P VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ held for three cycles, speed is free
+XSRON2 VCM GR2 Y1N VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ held for three cycles, speed is free
 XGR1 VDD VSS RST P1 R1 R1B and2
 XGR2 VDD VSS RST P2 R2 R2B and2
 
@@ -75,5 +90,9 @@ CW3 Y1P VSS 80f $ wire load estimate
 CW4 Y1N VSS 80f $ wire load estimate
 CW5 TOPP VSS 40f $ wire load estimate
 CW6 TOPN VSS 40f $ wire load estimate
+CW7 GIP VSS 10f $ wire load estimate
+CW8 GIN VSS 10f $ wire load estimate
+CW9 GR1 VSS 3f $ wire load estimate
+CW10 GR2 VSS 3f $ wire load estimate
 .ends active_integrator
 

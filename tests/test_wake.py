@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bealoop.table import MeasurementError, read_wrdata
-from bealoop.wake import COLUMNS, measure
+from bealoop.wake import COLUMNS, DECK, deck, measure, measure_short
 
 PERIOD = 195.3125e-9
 VDD = 1.8
@@ -29,6 +29,19 @@ def synthetic(counts, vin_fs=0.5, valid_cycle=8, released=300e-9, vdd_current=-1
         columns[f"i_{pin}"] = np.full_like(time, ref_current)
         columns[f"v_{pin}"] = np.full_like(time, volts)
     columns["v_vdd"] = np.full_like(time, VDD)
+    columns["y1p"] = np.full_like(time, 0.9)
+    columns["y1n"] = np.full_like(time, 0.9)
+    return columns
+
+
+def with_y1(columns, start, end, valid_cycle=8, window=128):
+    """y1 (in full scale) held at start through the p1 before the window, at end from the
+    p1 after its last code on, and far off in between."""
+    time = columns["time"]
+    y1 = np.where(time < (valid_cycle - 1) * PERIOD + PERIOD / 2, start, 0.9)
+    y1 = np.where(time >= (valid_cycle + window - 1) * PERIOD, end, y1)
+    columns["y1p"] = 0.9 + y1 * 0.4
+    columns["y1n"] = 0.9 - y1 * 0.4
     return columns
 
 
@@ -38,7 +51,8 @@ def test_known_mean_and_power():
     assert figures["mean_code"] == pytest.approx(4 / 7, abs=1e-9)
     assert figures["mean_error_pct"] == pytest.approx((4 / 7 - 0.5) * 100, abs=1e-6)
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
-    assert figures["valid_us"] == pytest.approx((8 * PERIOD + 1e-9 - 300e-9) * 1e6, abs=1e-3)
+    assert figures["valid_us_early"] == pytest.approx((8 * PERIOD + 1e-9 - 300e-9) * 1e6, abs=1e-3)
+    assert measure_short(synthetic(counts))["valid_us"] == pytest.approx(figures["valid_us_early"], abs=1e-9)
     assert figures["bubbles"] == 0
 
 
@@ -55,6 +69,24 @@ def test_sign_of_input_counts():
     counts = [2] * 128  # code -3/7
     assert measure(synthetic(counts, vin_fs=-3 / 7))["mean_error_pct"] == pytest.approx(0, abs=1e-9)
     assert measure(synthetic(counts, vin_fs=3 / 7))["mean_error_pct"] == pytest.approx(600 / 7, rel=1e-6)
+
+
+def test_window_term_and_m_star():
+    # y1 rises by 0.15 of full scale over the window: the window term is 0.15 / (0.3 x 128)
+    columns = with_y1(synthetic([5, 6] * 64, vin_fs=0.5), start=-0.05, end=0.10)
+    figures = measure(columns)
+    term = 0.15 / (0.3 * 128)
+    assert figures["window_term_pct"] == pytest.approx(term * 100, rel=1e-6)
+    assert figures["m_star"] == pytest.approx(4 / 7 + term, rel=1e-9)
+    assert figures["m_star_error_pct"] == pytest.approx((4 / 7 + term - 0.5) * 100, rel=1e-6)
+
+
+def test_window_term_sign():
+    # the same step taken downwards gives the opposite sign
+    up = measure(with_y1(synthetic([4] * 128), start=0.0, end=0.2))["window_term_pct"]
+    down = measure(with_y1(synthetic([4] * 128), start=0.2, end=0.0))["window_term_pct"]
+    assert up > 0 > down
+    assert up == pytest.approx(-down, rel=1e-9)
 
 
 def test_reference_power_adds():
@@ -120,3 +152,26 @@ def test_truncated_line_fails(tmp_path):
     path.write_text(path.read_text() + "1.0e-6 0.5\n")
     with pytest.raises(MeasurementError, match="columns"):
         read_wrdata(path, COLUMNS)
+
+
+def test_deck_for_the_short_run():
+    text = deck(DECK.read_text(), "/h/header.spice", "/h/cells.spice", 0.6, 1, short=True, reltol=1e-5)
+    assert ".param vin_fs=0.6 pd_phase_ns=1\n" in text
+    assert "stop when v(valid) > 1.4\nrun\n" in text
+    assert "wrdata short.dat" in text
+    assert "reltol=1e-05" in text and "reltol=1e-4" not in text
+    assert ".include /h/header.spice" in text and ".lib" not in text
+    assert ".param vdd=" not in text
+
+
+def test_deck_for_the_long_run():
+    text = deck(DECK.read_text(), "/h/header.spice", "/h/cells.spice", -0.6, -1)
+    assert ".param vin_fs=-0.6 pd_phase_ns=-1\n" in text
+    assert "stop when" not in text and "wrdata wake.dat" in text
+    assert text.count(".include ") == 2 + 3
+
+
+def test_deck_without_its_parameter_line_fails():
+    text = DECK.read_text().replace(".param vin_fs", "* .param vin_fs")
+    with pytest.raises(MeasurementError, match="expected one"):
+        deck(text, "h", "n", 0.37, -1)

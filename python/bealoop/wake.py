@@ -1,45 +1,82 @@
-"""Valid time, 128-code mean and power of the wake bench."""
+"""Wake bench: valid time from the latest release, then 128 codes from the earliest one."""
 
 import argparse
+import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from .table import MeasurementError, average, crossings, read_wrdata
 
-COLUMNS = ["clk", "valid", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "par_vin", "par_tpd",
+COLUMNS = ["clk", "valid", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "par_vin", "par_tpd", "y1p", "y1n",
            "i_vdd", "i_refp", "i_refn", "i_cm", "v_vdd", "v_refp", "v_refn", "v_cm"]
 WINDOW = 128
 LEVELS = 7
+A = 0.3
+FULL_SCALE = 0.8
 # Codes are read in p1, where D holds the code latched at the previous strobe.
 SAMPLE_DELAY = 50e-9
+# y1 is held from the end of p2 through p1; read it late in p1, where it has settled.
+Y1_HOLD = 85e-9
 # VALID is a flop output, so it rises within a few ns of the clock edge that sets it.
 VALID_AFTER_EDGE = 10e-9
 
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "wake.sp"
+# levels above or inside the listed cells, which the netlist of the configuration leaves out
+OWN_LEVELS = ("bealoop", "active_integrator", "trim_array")
+LATEST = 1.0
+EARLIEST = -1.0
+# VALID is read at half VDD; 1.4 V is above that at every corner and below the lowest supply.
+VALID_STOP = 1.4
+SHORT_STOP = 3e-6
 
-def measure(columns, window=WINDOW):
-    """Figures of one wake run: valid_us, mean_error_pct, mean_code, power_mw, bubbles."""
+
+def valid_time(columns):
+    """Release to the first VALID rise, in seconds, with the time of that rise."""
     time = columns["time"]
-    vdd = float(np.median(columns["v_vdd"]))
-    half = vdd / 2
+    half = float(np.median(columns["v_vdd"])) / 2
     released = columns["par_tpd"][0] * 1e-9
-    vin_fs = float(columns["par_vin"][0])
-
     rises = crossings(time, columns["valid"], half)
     rises = rises[rises > released]
     if rises.size == 0:
         raise MeasurementError("VALID never rose after PD fell")
-    valid_at = rises[0]
+    return rises[0] - released, rises[0]
+
+
+def measure_short(columns):
+    """valid_us of a run that stops at VALID."""
+    delay, _ = valid_time(columns)
+    return {"valid_us": delay * 1e6}
+
+
+def measure(columns, window=WINDOW):
+    """Figures of a 128-code run: mean code and its error, the window term, m*, power and bubbles.
+
+    The window term is (y1 at the end - y1 at the start) / (a window), with y1 in units of full
+    scale, read at its hold instant before the first and after the last integration of the window.
+    m* = mean code + window term has no trajectory in it.
+    """
+    time = columns["time"]
+    half = float(np.median(columns["v_vdd"])) / 2
+    vin_fs = float(columns["par_vin"][0])
+    delay, valid_at = valid_time(columns)
 
     edges = crossings(time, columns["clk"], half)
     start = np.nonzero((edges <= valid_at) & (edges > valid_at - VALID_AFTER_EDGE))[0]
     if start.size == 0:
         raise MeasurementError(f"no rising CLK edge within {VALID_AFTER_EDGE * 1e9:g} ns before VALID rose")
     first = start[-1]
+    if first < 1:
+        raise MeasurementError("no cycle before VALID to read y1 in")
     if first + window >= edges.size:
         raise MeasurementError(f"the run holds {edges.size - first - 1} full cycles after VALID, fewer than {window}")
     samples = edges[first:first + window] + SAMPLE_DELAY
-    if samples[-1] > time[-1]:
+    holds = np.array([edges[first - 1], edges[first + window - 1]]) + Y1_HOLD
+    if max(samples[-1], holds[-1]) > time[-1]:
         raise MeasurementError("the run ends before the last code is read")
 
     bits = np.array([np.interp(samples, time, columns[f"d{bit}"]) > half for bit in range(LEVELS)])
@@ -49,25 +86,98 @@ def measure(columns, window=WINDOW):
     codes = (2 * ones - LEVELS) / LEVELS
     mean_code = float(codes.mean())
 
+    y1 = (np.interp(holds, time, columns["y1p"]) - np.interp(holds, time, columns["y1n"])) / FULL_SCALE
+    window_term = float(y1[1] - y1[0]) / (A * window)
+    m_star = mean_code + window_term
+
     begin, end = edges[first], edges[first + window]
     delivered = sum(-columns[f"v_{pin}"] * columns[f"i_{pin}"] for pin in ("vdd", "refp", "refn", "cm"))
     power = average(time, delivered, begin, end)
 
     return {
-        "valid_us": (valid_at - released) * 1e6,
+        "valid_us_early": delay * 1e6,
         "mean_code": mean_code,
         "mean_error_pct": abs(mean_code - vin_fs) * 100,
+        "window_term_pct": window_term * 100,
+        "m_star": m_star,
+        "m_star_error_pct": abs(m_star - vin_fs) * 100,
         "power_mw": power * 1e3,
         "bubbles": bubbles,
     }
 
 
+def deck(text, header, netlist, vin_fs, pd_phase_ns, short=False, reltol=None):
+    """The wake deck with the configuration's models and cells, set for one run."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".lib "):
+            lines += [f".include {header}", f".include {netlist}"]
+            lines += [f".include {ROOT / 'spice' / level}.spice" for level in OWN_LEVELS]
+        elif line.startswith(".include ") or line.startswith(".param vdd="):
+            # the header sets the models, the cells and the corner's supply and references
+            continue
+        else:
+            lines.append(line)
+    text = "\n".join(lines) + "\n"
+    replacements = [(r"^\.param vin_fs=\S+ pd_phase_ns=\S+$", f".param vin_fs={vin_fs:g} pd_phase_ns={pd_phase_ns:g}")]
+    if short:
+        replacements += [(r"^\.tran (\S+) \S+ ", rf".tran \g<1> {SHORT_STOP:g} "),
+                         (r"^run$", f"stop when v(valid) > {VALID_STOP}\nrun"),
+                         (r"^wrdata wake\.dat", "wrdata short.dat")]
+    if reltol is not None:
+        replacements.append((r"reltol=\S+", f"reltol={reltol:g}"))
+    for pattern, replacement in replacements:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasurementError(f"the wake deck has {count} lines matching {pattern!r}, expected one")
+    return text
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder; its log, and the CPU seconds that ngspice reports."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited {done.returncode} on {name}.sp; see {folder / (name + '.log')}")
+    seconds = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)
+    return float(seconds[-1]) if seconds else float("nan")
+
+
+def run(folder, header, netlist, vin_fs, pd_phase_ns, reltol=None):
+    text = DECK.read_text()
+    cpu_short = simulate(folder, "short", deck(text, header, netlist, vin_fs, LATEST, short=True, reltol=reltol))
+    figures = measure_short(read_wrdata(folder / "short.dat", COLUMNS))
+    cpu_long = simulate(folder, "long", deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=reltol))
+    figures |= measure(read_wrdata(folder / "wake.dat", COLUMNS))
+    figures |= {"cpu_s_short": cpu_short, "cpu_s_long": cpu_long}
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure a wake run from its wrdata table.")
-    parser.add_argument("table", nargs="?", default="wake.dat")
+    parser = argparse.ArgumentParser(description="Wake bench: valid time and 128-code mean of the whole circuit.")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vin-fs", type=float, default=float(os.environ.get("SIGNOFF_VIN_FS", 0.37)))
+    parser.add_argument("--pd-phase-ns", type=float, default=float(os.environ.get("SIGNOFF_PD_PHASE_NS", EARLIEST)))
+    parser.add_argument("--reltol", type=float, default=os.environ.get("BEALOOP_WAKE_RELTOL"),
+                        help="override the deck's reltol (also BEALOOP_WAKE_RELTOL, for runs through signoff)")
+    parser.add_argument("--table", help="measure this wrdata table of a 128-code run and simulate nothing")
     arguments = parser.parse_args(argv)
     try:
-        figures = measure(read_wrdata(arguments.table, COLUMNS))
+        if arguments.table:
+            figures = measure(read_wrdata(arguments.table, COLUMNS))
+        else:
+            if not arguments.header or not arguments.netlist:
+                print("wake: give --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)", file=sys.stderr)
+                return 2
+            folder = Path(arguments.dir)
+            folder.mkdir(parents=True, exist_ok=True)
+            figures = run(folder, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
+                          arguments.vin_fs, arguments.pd_phase_ns, arguments.reltol)
     except MeasurementError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1

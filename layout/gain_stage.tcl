@@ -1,0 +1,429 @@
+# Gain stage G: resistor array, channel A, NMOS row, channel B and PMOS row, from the bottom
+
+cellname rename (UNNAMED) gain_stage
+load gain_stage
+drc off
+snap internal
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# Cuts are painted last, because metal painted over a contact in Magic breaks it.
+set cuts {}
+proc via1 {x y} { global cuts; square m1 $x $y 0.32; square m2 $x $y 0.32; lappend cuts [list via1 $x $y 0.26] }
+proc via2 {x y} { global cuts; square m2 $x $y 0.37; square m3 $x $y 0.37; lappend cuts [list via2 $x $y 0.28] }
+proc via3 {x y} { global cuts; square m3 $x $y 0.38; square m4 $x $y 0.38; lappend cuts [list via3 $x $y 0.32] }
+
+# place a generator cell with its centre at x y
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set bb [box values]
+    set dx [expr {round($x * 200) - ([lindex $bb 0] + [lindex $bb 2]) / 2}]
+    set dy [expr {round($y * 200) - ([lindex $bb 1] + [lindex $bb 3]) / 2}]
+    move ${dx}i ${dy}i
+    select clear
+}
+
+# Device bars are metal2, stubs metal3 (vertical) and tracks metal4 (horizontal).
+set pitch 0.8
+set order(A) {XB XP XN OUTP OUTN RB1 CM SP SN VSS CT INN}
+set order(B) {INP VCMREF PD OUTP OUTN NB CD PB NA NK KICK IB PDB VDD}
+set base(A) 6.2
+set base(B) 29.6
+proc track {channel net} {
+    global order base pitch
+    set i [lsearch -exact $order($channel) $net]
+    if {$i < 0} { error "no track for $net in channel $channel" }
+    return [expr {$base($channel) + $i * $pitch}]
+}
+
+# metal3 stub from a metal2 point down or up to the net's track
+set stubs {}
+proc stub {x y net channel} {
+    global stubs span
+    set ty [track $channel $net]
+    foreach s $stubs {
+        lassign $s sx y1 y2 snet
+        if {$snet ne $net && abs($sx - $x) < 0.78 && min($y,$ty) < $y2 + 0.5 && max($y,$ty) > $y1 - 0.5} {
+            puts "STUB CLASH $net at $x with $snet at $sx"
+        }
+    }
+    lappend stubs [list $x [expr {min($y,$ty)}] [expr {max($y,$ty)}] $net]
+    via2 $x $y
+    rect m3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
+    via3 $x $ty
+    lappend span($channel,$net) $x
+}
+
+# MOS geometry, from the generator's rules
+proc strip {name j} {
+    global dev
+    lassign $dev($name) x y w l nf
+    return [expr {$x + ($j - $nf / 2.0) * ($l + 0.29)}]
+}
+proc rows {name} {
+    global dev
+    lassign $dev($name) x y w l nf type
+    if {$w >= 1.2} {
+        set top [expr {$y + $w/2.0 - 0.25}]
+        set bottom [expr {$y - $w/2.0 + 0.25}]
+        set thick 0.4
+    } elseif {$w >= 0.8} {
+        set top [expr {$y + 0.25}]
+        set bottom [expr {$y - 0.25}]
+        set thick 0.32
+    } else {
+        set top $y
+        set bottom $y
+        set thick 0.32
+    }
+    set gate [expr {$y + $w/2.0 + ($type eq "p" ? 0.32 : 0.275)}]
+    return [list $top $bottom $thick $gate]
+}
+
+proc mos {name type x y w l nf} {
+    global dev
+    place $name sky130_fd_pr__[expr {$type eq "p" ? "pfet" : "nfet"}]_01v8 $x $y w $w l $l nf $nf guard 0
+    set dev($name) [list $x $y $w $l $nf $type]
+
+    # gate contact rows joined and widened, so that no metal1 pad is under the minimum area
+    set reach [expr {($nf - 1) / 2.0 * ($l + 0.29) + max($l/2.0 - 0.02, 0.145)}]
+    set gate [lindex [rows $name] 3]
+    set low [expr {2 * $y - $gate}]
+    rect m1 [expr {$x-$reach}] [expr {$gate-0.115}] [expr {$x+$reach}] [expr {$gate+0.215}]
+    rect m1 [expr {$x-$reach}] [expr {$low-0.215}] [expr {$x+$reach}] [expr {$low+0.115}]
+}
+
+# metal2 bar over the given strips at height y, reaching to x
+proc bar {name strips y thick reach} {
+    set xs $reach
+    foreach j $strips {
+        set sx [strip $name $j]
+        via1 $sx $y
+        lappend xs $sx
+    }
+    set h [expr {$thick / 2.0}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y-$h}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y+$h}]
+}
+
+# metal1 bar along the top gate contacts, with a via at x
+proc gatebar {name x} {
+    global dev
+    lassign $dev($name) dx y w l nf
+    lassign [rows $name] top bottom thick gate
+    set half [expr {max($l/2.0 - 0.02, 0.145)}]
+    set reach [expr {($nf - 1) / 2.0 * ($l + 0.29) + $half}]
+    set x1 [expr {min($dx - $reach, $x - 0.16)}]
+    set x2 [expr {max($dx + $reach, $x + 0.16)}]
+    rect m1 $x1 [expr {$gate-0.115}] $x2 [expr {$gate+0.115}]
+    via1 $x [expr {$gate+0.05}]
+    return [expr {$gate+0.05}]
+}
+
+# one device: nets on even strips, odd strips and gate, each with its channel
+proc wire {name even odd gate {evenx ""} {oddx ""} {gatex ""}} {
+    global dev
+    lassign $dev($name) x y w l nf
+    lassign [rows $name] top bottom thick gatey
+    set evens {}
+    set odds {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {$j % 2} { lappend odds $j } else { lappend evens $j }
+    }
+    if {$evenx eq ""} { set evenx [expr {min([strip $name 0], $x - 0.8)}] }
+    if {$oddx eq ""} { set oddx [expr {max([strip $name [lindex $odds end]], $x + 0.8)}] }
+    if {$gatex eq ""} { set gatex $x }
+    bar $name $evens $bottom $thick $evenx
+    stub $evenx $bottom {*}$even
+    set gy [gatebar $name $gatex]
+    if {[lindex $gate 0] eq [lindex $odd 0]} {
+        # diode: gate joins the drain bar in metal2
+        bar $name $odds $top $thick [list $oddx $gatex]
+        rect m2 [expr {$gatex-0.16}] $top [expr {$gatex+0.16}] $gy
+    } else {
+        bar $name $odds $top $thick $oddx
+        stub $gatex $gy {*}$gate
+    }
+    stub $oddx $top {*}$odd
+}
+
+# tap ring of a row, metal1 on top
+proc ring {diff contact x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect $diff [expr {$a-0.3}] [expr {$b-0.3}] [expr {$c+0.3}] [expr {$d+0.3}]
+        rect li [expr {$a-0.2}] [expr {$b-0.2}] [expr {$c+0.2}] [expr {$d+0.2}]
+        rect m1 [expr {$a-0.2}] [expr {$b-0.2}] [expr {$c+0.2}] [expr {$d+0.2}]
+        rect $contact [expr {$a-0.085}] [expr {$b-0.085}] [expr {$c+0.085}] [expr {$d+0.085}]
+        rect mcon [expr {$a-0.085}] [expr {$b-0.085}] [expr {$c+0.085}] [expr {$d+0.085}]
+    }
+}
+
+
+# resistor array: 75 columns of one unit, loads and degeneration interleaved
+set rpitch 1.89
+set runit 3.26
+place rarray sky130_fd_pr__res_high_po_1p41 0 0 w 1.41 l $runit nx 75
+proc col {k} { global rpitch; return [expr {($k - 37) * $rpitch}] }
+set padtop 2.63
+set padbottom -2.63
+
+proc jumper {k y} {
+    rect m1 [expr {[col $k] - 0.655}] [expr {$y-0.5}] [expr {[col [expr {$k+1}]] + 0.655}] [expr {$y+0.5}]
+}
+
+# series chunk from column a to b, entered at the top of a
+proc chain {a b} {
+    global padtop padbottom
+    for {set k $a} {$k < $b} {incr k} {
+        jumper $k [expr {($k - $a) % 2 ? $padtop : $padbottom}]
+    }
+}
+
+proc rpin {k end net} {
+    global padtop padbottom
+    set y [expr {$end eq "top" ? $padtop : $padbottom}]
+    via1 [col $k] $y
+    stub [col $k] $y $net A
+}
+
+chain 1 6
+chain 7 21
+chain 22 35
+chain 36 38
+chain 39 53
+chain 54 67
+chain 68 73
+jumper 73 $padtop
+foreach k {0 74} {
+    rect m1 [expr {[col $k] - 0.4}] $padbottom [expr {[col $k] + 0.4}] $padtop
+    rpin $k top VSS
+}
+rpin 1 top RB1
+rpin 6 top XB
+rpin 68 top XB
+rpin 67 top OUTP
+rpin 54 top XP
+rpin 7 top XP
+rpin 21 bottom CM
+rpin 22 top CM
+rpin 35 top XN
+rpin 39 top XN
+rpin 53 bottom OUTN
+rpin 36 top SP
+rpin 38 bottom SN
+
+
+# NMOS row
+set yN 22.4
+ring psd psc -37.0 16.4 45.5 28.4
+
+# input pair, common centroid, a dummy at each end
+set pattern {D A B B A A B B A A B B A D}
+set xa {}
+set xb {}
+for {set i 0} {$i < 14} {incr i} {
+    set x [expr {-7.8 + 1.2 * $i}]
+    set unit [lindex $pattern $i]
+    mos pair$i n $x $yN 9 0.25 1
+    if {$unit eq "D"} {
+        rect m1 [expr {$x-0.385}] [expr {$yN-4.89}] [expr {$x+0.385}] [expr {$yN+4.89}]
+        via1 $x [expr {$yN-3.55}]
+        stub $x [expr {$yN-3.55}] VSS A
+    } elseif {$unit eq "A"} {
+        lappend xa $x
+    } else {
+        lappend xb $x
+    }
+}
+proc pairbar {xs offset y net} {
+    foreach x $xs { via1 [expr {$x+$offset}] $y }
+    rect m2 [expr {[lindex $xs 0]+$offset-0.16}] [expr {$y-0.2}] [expr {[lindex $xs end]+$offset+0.16}] [expr {$y+0.2}]
+}
+pairbar $xa -0.27 [expr {$yN+4.25}] OUTN
+pairbar $xb -0.27 [expr {$yN+3.55}] OUTP
+pairbar $xa 0.27 [expr {$yN-4.25}] SP
+pairbar $xb 0.27 [expr {$yN-3.55}] SN
+pairbar $xa 0 [expr {$yN+4.825}] INP
+pairbar $xb 0 [expr {$yN-4.825}] INN
+stub [expr {[lindex $xa 0]-0.27}] [expr {$yN+4.25}] OUTN B
+stub [expr {[lindex $xb 0]-0.27}] [expr {$yN+3.55}] OUTP B
+stub [lindex $xa 2] [expr {$yN+4.825}] INP B
+stub [expr {[lindex $xa 0]+0.27}] [expr {$yN-4.25}] SP A
+stub [expr {[lindex $xb 0]+0.27}] [expr {$yN-3.55}] SN A
+stub [lindex $xb 1] [expr {$yN-4.825}] INN A
+
+# tails and bias sinks
+mos xmtp n -14 $yN 7.4 1 5
+wire xmtp {VSS A} {SP A} {NB B}
+mos xmtn n 14 $yN 7.4 1 5
+wire xmtn {VSS A} {SN A} {NB B}
+mos xmbn n -21 $yN 7 1 1
+wire xmbn {VSS A} {NB B} {NB B}
+mos xmct n -25.5 $yN 8 1 2
+wire xmct {VSS A} {CT A} {NB B}
+
+# common-mode amplifier
+mos xmc1 n -30 $yN 4 0.5 1
+wire xmc1 {CT A} {CD B} {CM A}
+mos xmc2 n -32.5 $yN 4 0.5 1
+wire xmc2 {CT A} {PB B} {VCMREF B}
+
+# constant-gm loop, start-up and power-down sinks
+mos xmba n 20.5 $yN 3 0.25 1
+wire xmba {VSS A} {NA B} {NA B}
+set xbb {23.5 24.7 25.9 27.1}
+foreach x $xbb i {0 1 2 3} {
+    mos xmbb$i n $x $yN 3 0.25 1
+}
+pairbar $xbb -0.27 [expr {$yN-1.25}] RB1
+pairbar $xbb 0.27 [expr {$yN+1.25}] NK
+rect m1 [expr {23.5-0.145}] [expr {$yN+1.66}] [expr {27.1+0.145}] [expr {$yN+1.89}]
+via1 25.3 [expr {$yN+1.825}]
+rect m2 22.54 [expr {$yN-1.45}] 23.23 [expr {$yN-1.05}]
+rect m2 27.37 [expr {$yN+1.05}] 28.06 [expr {$yN+1.45}]
+stub 22.7 [expr {$yN-1.25}] RB1 A
+stub 27.9 [expr {$yN+1.25}] NK B
+stub 25.3 [expr {$yN+1.825}] NA B
+mos xmsn n 30.5 $yN 2 0.5 1
+wire xmsn {VSS A} {KICK B} {NA B}
+mos xmsu n 33.5 $yN 1 0.5 1
+wire xmsu {VSS A} {NK B} {KICK B}
+mos xmpd4 n 36.5 $yN 1 0.15 1
+wire xmpd4 {VSS A} {NA B} {PD B}
+mos xmpd5 n 39.5 $yN 1 0.15 1
+wire xmpd5 {VSS A} {NB B} {PD B}
+mos xmpd6 n 42.5 $yN 1 0.15 1
+wire xmpd6 {VSS A} {KICK B} {PD B}
+foreach x {-36.0 44.5} {
+    via1 $x 16.4
+    stub $x 16.4 VSS A
+}
+
+
+# PMOS row, in one well
+set yP 46.6
+rect nwell -51.1 40.8 73.6 52.4
+ring nsd nsc -50.5 41.4 73.0 51.8
+
+# fixed loads, common centroid
+set pattern {A B B A A B B A A B B A}
+set xa {}
+set xb {}
+for {set i 0} {$i < 12} {incr i} {
+    set x [expr {-28.6 + 5.2 * $i}]
+    mos load$i p $x $yP 7.75 2 2
+    if {[lindex $pattern $i] eq "A"} { lappend xa $x } else { lappend xb $x }
+}
+set xall [concat $xa $xb]
+foreach x $xall {
+    via1 [expr {$x-2.29}] [expr {$yP-3.625}]
+    via1 [expr {$x+2.29}] [expr {$yP-3.625}]
+}
+rect m2 [expr {-28.6-2.29-0.16}] [expr {$yP-3.825}] [expr {28.6+2.29+0.16}] [expr {$yP-3.425}]
+pairbar $xa 0 [expr {$yP+3.625}] OUTP
+pairbar $xb 0 [expr {$yP+2.925}] OUTN
+rect m1 [expr {-28.6-2.125}] [expr {$yP+4.08}] [expr {28.6+2.125}] [expr {$yP+4.31}]
+foreach x {-30.89 0.31 30.89} {
+    stub $x [expr {$yP-3.625}] VDD B
+}
+stub [lindex $xa 1] [expr {$yP+3.625}] OUTP B
+stub [lindex $xb 2] [expr {$yP+2.925}] OUTN B
+set xg [expr {[lindex $xa 0] + 1.145}]
+via1 $xg [expr {$yP+4.245}]
+stub $xg [expr {$yP+4.245}] NK B
+
+# controlled loads and the CMFB diodes
+mos xmlp1 p -34.5 $yP 6 0.75 2
+wire xmlp1 {VDD B} {OUTP B} {PB B}
+mos xmln1 p -38.5 $yP 6 0.75 2
+wire xmln1 {VDD B} {OUTN B} {PB B}
+mos xmcd p -42 $yP 6 0.75 1
+wire xmcd {VDD B} {PB B} {PB B}
+mos xmce p -45 $yP 6 0.75 1
+wire xmce {VDD B} {CD B} {CD B}
+
+# constant-gm mirror, tail reference, IB diode, start-up pull-up, power-down
+mos xmpa p 34.5 $yP 8 2 1
+wire xmpa {VDD B} {NA B} {NK B}
+mos xmpb p 39 $yP 8 2 1
+wire xmpb {VDD B} {NK B} {NK B}
+mos xmpc p 46 $yP 7 2 4
+wire xmpc {VDD B} {NB B} {NK B}
+mos xmib p 54 $yP 8 2 1
+wire xmib {VDD B} {IB B} {IB B}
+mos xmsp p 61 $yP 0.42 8 1
+wire xmsp {VDD B} {KICK B} {IB B}
+mos xmpd1 p 67.5 $yP 1 0.15 1
+wire xmpd1 {VDD B} {IB B} {PDB B}
+mos xmpd2 p 70 $yP 1 0.15 1
+wire xmpd2 {VDD B} {NK B} {PDB B}
+mos xmpd3 p -48 $yP 1 0.15 1
+wire xmpd3 {VDD B} {PB B} {PDB B}
+foreach x {-20.0 72.0} {
+    via1 $x 41.4
+    stub $x 41.4 VDD B
+}
+
+# lead capacitors across the load halves, beside the NMOS row
+proc drop {x y net channel} {
+    global stubs span
+    set ty [track $channel $net]
+    lappend stubs [list $x [expr {min($y,$ty)}] [expr {max($y,$ty)}] $net]
+    rect m3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
+    via3 $x $ty
+    lappend span($channel,$net) $x
+}
+foreach name {ccp ccn} x {-48 -62} net {OUTP OUTN} {
+    place $name sky130_fd_pr__cap_mim_m3_1 $x 22.4 w 6 l 6
+    drop $x 19.2 $net A
+    rect m4 [expr {$x-5.8}] 21.9 [expr {$x-3.3}] 22.9
+    via3 [expr {$x-5.6}] 22.4
+    drop [expr {$x-5.6}] 22.4 CM A
+}
+
+# outputs cross the NMOS row outside its ring
+foreach net {OUTP OUTN} x {-40.2 -41.0} {
+    set ya [track A $net]
+    set yb [track B $net]
+    via3 $x $ya
+    rect m3 [expr {$x-0.2}] $ya [expr {$x+0.2}] $yb
+    via3 $x $yb
+    lappend span(A,$net) $x
+    lappend span(B,$net) $x
+}
+
+
+# tracks and pins
+set pins {VDD VSS INP INN OUTP OUTN VCMREF IB PD PDB}
+foreach key [lsort [array names span]] {
+    lassign [split $key ,] channel net
+    set x1 [expr {[tcl::mathfunc::min {*}$span($key)] - 0.5}]
+    set x2 [expr {[tcl::mathfunc::max {*}$span($key)] + 0.5}]
+    set y [track $channel $net]
+    rect m4 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    if {[lsearch -exact $pins $net] >= 0 && ![info exists pinned($net)]} {
+        set pinned($net) 1
+        box [um $x1] [um [expr {$y-0.2}]] [um [expr {$x1+0.4}]] [um [expr {$y+0.2}]]
+        label $net c m4
+        port make
+    }
+}
+
+foreach cut $cuts { square {*}$cut }
+
+select top cell
+gds write gain_stage
+quit -noprompt
