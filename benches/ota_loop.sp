@@ -26,12 +26,34 @@ RCM2 vcms2 vcm2 50
 VRP2 vrps2 0 {vrefp}
 RRP2 vrps2 vrp2 50
 XDUT2 vdd 0 inp2 inn2 outp2 outn2 ib2 vcm2 lo hi hi lo rst rstb pd pdb ota
-XCIP2 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
-XCIN2 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
+XCIP21 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP22 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP23 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP24 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP25 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP26 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN21 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN22 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN23 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN24 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN25 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN26 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
 XSWP2 topp2 lo sump2 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closed p2 switch
 XSWN2 topn2 lo sumn2 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closed p2 switch
-XCSP2 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=37.27 L=37.27 $ Cs = 7 x 400 fF in one piece
-XCSN2 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=37.27 L=37.27 $ Cs = 7 x 400 fF in one piece
+XCSP21 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP22 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP23 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP24 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP25 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP26 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP27 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN21 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN22 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN23 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN24 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN25 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN26 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN27 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
 CWSP2 sump2 0 50f
 CWSN2 sumn2 0 50f
 CWOP2 outp2 0 50f
@@ -48,8 +70,18 @@ RCM1 vcms1 vcm1 50
 VRP1 vrps1 0 {vrefp}
 RRP1 vrps1 vrp1 50
 XDUT1 vdd 0 inp1 inn1 outp1 outn1 ib1 vcm1 hi lo lo hi rst rstb pd pdb ota
-XCIP1 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
-XCIN1 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
+XCIP11 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP12 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP13 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP14 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP15 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP16 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN11 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN12 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN13 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN14 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN15 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN16 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
 XSWP1 topp1 hi sump1 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ open p2 switch
 XSWN1 topn1 hi sumn1 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ open p2 switch
 RTOPP1 topp1 vrp1 1g
@@ -73,8 +105,7 @@ LDN2 dcn2 sumn2 1e12
 BSV2 0 srv2 I={1u*tanh(1000*((v(outp2)+v(outn2))/2 - v(vcm2)))}
 RSV2 srv2 0 10meg
 LSV2 srv2 xdut2.ctl 1e12
-EBA2P xdut2.xsap2.gate 0 value={v(vcm2) + v(vdd)}
-EBA2N xdut2.xsan2.gate 0 value={v(vcm2) + v(vdd)}
+EBA2 xdut2.gatecm 0 value={v(vcm2) + v(vdd)}
 EDP1 dcp1 0 value={v(outn1) + v(vrp1) - v(vcm1)}
 EDN1 dcn1 0 value={v(outp1) + v(vrp1) - v(vcm1)}
 LDP1 dcp1 sump1 1e12
@@ -82,8 +113,18 @@ LDN1 dcn1 sumn1 1e12
 BSV1 0 srv1 I={1u*tanh(1000*((v(outp1)+v(outn1))/2 - v(vcm1)))}
 RSV1 srv1 0 10meg
 LSV1 srv1 xdut1.ctl 1e12
-EBA1P xdut1.xsap1.gate 0 value={v(outp1) + v(vdd)}
-EBA1N xdut1.xsan1.gate 0 value={v(outn1) + v(vdd)}
+EBA1P xdut1.gatep 0 value={v(outp1) + v(vdd)}
+EBA1N xdut1.gaten 0 value={v(outn1) + v(vdd)}
+
+* folding source replicas
+* Each copies the terminal voltages of one folding source, so that its gm is the DUT's own
+* without a device name, which an extracted netlist does not keep.
+ERG2 rg2 0 xdut2.ctl 0 1
+ERD2 rd2 0 xdut2.foldp 0 1
+XRF2 rd2 rg2 vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=1 nf=20 ad=29 as=29 pd=205.8 ps=205.8 $ as XMPFP
+ERG1 rg1 0 xdut1.ctl 0 1
+ERD1 rd1 0 xdut1.foldp 0 1
+XRF1 rd1 rg1 vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=1 nf=20 ad=29 as=29 pd=205.8 ps=205.8 $ as XMPFP
 
 * differential loop probes, summing node to input
 VPP2 sump2 inp2 dc 0 ac 0
@@ -120,8 +161,8 @@ GTXN1 xdut1.foldn 0 cmt 0 0
 .control
 set noaskquit
 op
-set gm2 = $&@m.xdut2.xmpfp.msky130_fd_pr__pfet_01v8[gm]
-set gm1 = $&@m.xdut1.xmpfp.msky130_fd_pr__pfet_01v8[gm]
+set gm2 = $&@m.xrf2.msky130_fd_pr__pfet_01v8[gm]
+set gm1 = $&@m.xrf1.msky130_fd_pr__pfet_01v8[gm]
 
 * voltage injection, differential
 alter vpp2 acmag=1
@@ -158,11 +199,15 @@ alter vct acmag=1
 ac dec 20 100 3g
 
 * loop gains, T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv2 = -ac1.v(sump2)/ac1.v(inp2)
-let ti2 = -ac2.i(vpp2)/(1 + ac2.i(vpp2))
+* Voltages and currents are taken differentially, because a drawn OTA is not exactly
+* symmetric and the common mode it leaves on one input would swamp that input's share.
+let tv2 = -(ac1.v(sump2) - ac1.v(sumn2))/(ac1.v(inp2) - ac1.v(inn2))
+let id2 = (ac2.i(vpp2) - ac2.i(vpn2))/2
+let ti2 = -id2/(1 + id2)
 let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
-let tv1 = -ac1.v(sump1)/ac1.v(inp1)
-let ti1 = -ac2.i(vpp1)/(1 + ac2.i(vpp1))
+let tv1 = -(ac1.v(sump1) - ac1.v(sumn1))/(ac1.v(inp1) - ac1.v(inn1))
+let id1 = (ac2.i(vpp1) - ac2.i(vpn1))/2
+let ti1 = -id1/(1 + id1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
 let tc2 = -v(xdut2.ctl)
 let tc1 = -v(xdut1.ctl)

@@ -31,10 +31,32 @@ VP2B p2b 0 pwl(0 {vdd} {tp2} {vdd} {tp2+1n} 0 400n 0)
 
 * OTA with its p2 load
 XDUT vdd 0 sump sumn outp outn ib vcm p1 p1b p2 p2b rst rstb pd pdb ota
-XCIP sump outn sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
-XCIN sumn outp sky130_fd_pr__cap_mim_m3_1 W=68.15 L=68.15 $ Ci = 9.33 pF
-XCSP topp botp sky130_fd_pr__cap_mim_m3_1 W=37.27 L=37.27 $ Cs = 7 x 400 fF in one piece
-XCSN topn botn sky130_fd_pr__cap_mim_m3_1 W=37.27 L=37.27 $ Cs = 7 x 400 fF in one piece
+XCIP1 sump outn sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP2 sump outn sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP3 sump outn sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP4 sump outn sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP5 sump outn sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIP6 sump outn sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN1 sumn outp sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN2 sumn outp sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN3 sumn outp sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN4 sumn outp sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN5 sumn outp sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCIN6 sumn outp sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
+XCSP1 topp botp sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP2 topp botp sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP3 topp botp sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP4 topp botp sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP5 topp botp sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP6 topp botp sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSP7 topp botp sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN1 topn botn sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN2 topn botn sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN3 topn botn sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN4 topn botn sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN5 topn botn sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN6 topn botn sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
+XCSN7 topn botn sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
 XTRP topp p1b vrp vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top plate to VREFP in p1
 XTRN topn p1b vrp vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top plate to VREFP in p1
 XTSP topp p2b sump vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top plate to the summing node in p2

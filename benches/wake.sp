@@ -65,7 +65,7 @@ CL1 d1 0 20f
 CL0 d0 0 20f
 CLV valid 0 20f
 
-.option reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-13 xmu=0.4 trtol=2
+.option reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-13 xmu=0.4 trtol=3
 .tran 0.5n 26.95u 0 10n
 .control
 set num_threads=1

@@ -1,19 +1,26 @@
-* trim_array: compensation capacitor Cf of both sides, 3-bit binary trim of unit cells
-* AP/AN are the common plates that the passive integrator switches between G's output (p1)
-* and y2 (p2). Each capacitor's other plate goes to VLC in p1e and to VREFP in p2e, but only
-* while its trim bit is set; a deselected unit floats. Every unit carries its own switches, so
-* the switch parasitics scale with the weight and the steps stay equal.
-.subckt trim_array VDD VSS AP AN VLC VREFP P1E P2E P2EB TRIM0 TRIM1 TRIM2
+* trim_array: compensation capacitor Cf of both sides, 3-bit binary trim of 2 um unit cells
+* AP/AN are the plates that the passive integrator switches between G's output (p1) and y2 (p2).
+* The far plate of each bit goes to VLC in p1e and to VREFP in p2e while its trim bit is set.
+*
+* A deselected bit floats, so a unit Cu still passes Cu (Cs + Cp) / (Cu + Cs + Cp) to plate A.
+* Every unit therefore carries a matched shunt Cs from its far plate to VSS, which fixes the
+* deselected share near one half: with Cu = Cs = 9.2 fF and Cp about 0.6 fF the effective step
+* is Cu^2 / (Cu + Cs + Cp) = 4.5 fF, 2.3 % of Cf, or 0.0066 in pole. Drawn, the far plates' wiring
+* brings the step to 4.6 fF at tt (3.8 fF at ff_hot, 5.5 fF at ss) and makes the bits uneven:
+* pole steps of 0.0036 to 0.0099 on the extracted integrator, about 0.037 over the seven steps.
+* The base capacitor is sized for the drawn plate A load, about 60 fF, and puts tt at code 2, low
+* in the range, because G only falls from its typical value. The far plate keeps its DC path
+* through the off switches. Units of one bit share one plate switch pair sized by the bit's weight.
+.subckt trim_array VDD VSS AP AN VLC VREFP P1E P1EB P2E P2EB TRIM0 TRIM1 TRIM2
 
 * base, always switched
-XCF0P AP BP0 sky130_fd_pr__cap_mim_m3_1 W=8.87 L=8.87 $ Cf at code 0, 0.163 pF: centre between codes 3 and 4 with G and the switch parasitics
-XCF0N AN BN0 sky130_fd_pr__cap_mim_m3_1 W=8.87 L=8.87 $ Cf at code 0, 0.163 pF
-XSB0P VDD VSS P1E P1EB0 VLC BP0 bootstrap_switch
-XSB0N VDD VSS P1E P1EB0 VLC BN0 bootstrap_switch
-XMR0P BP0 P2EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.18 pF at 1.3 V, a few ns
-XMR0N BN0 P2EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its twin
-XIB0P P1EB0 P1E VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local complement of p1e, long against leakage
-XIB0N P1EB0 P1E VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ local complement of p1e
+XCF0P AP B0P sky130_fd_pr__cap_mim_m3_1 W=6.7 L=6.7 $ 94 fF: with the deselected units and the drawn plate A load (about 60 fF), tt best at code 2
+XCF0N AN B0N sky130_fd_pr__cap_mim_m3_1 W=6.7 L=6.7 $ as its twin
+XB0 VDD VSS P1E P1EB VLC G0 bootstrap_switch
+XN0P VLC G0 B0P VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ boosted switch
+XN0N VLC G0 B0N VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ boosted switch
+XM0P B0P P2EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.14 pF at 1.3 V, a few ns
+XM0N B0N P2EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its twin
 
 * bit gating
 XG10 VDD VSS P1E TRIM0 K10 K10B and2
@@ -23,26 +30,52 @@ XG21 VDD VSS P2E TRIM1 K21 K21B and2
 XG12 VDD VSS P1E TRIM2 K12 K12B and2
 XG22 VDD VSS P2E TRIM2 K22 K22B and2
 
-* bit 0, one unit
-XU0 VDD VSS AP AN VLC VREFP K10 K10B K20B trim_unit
+* bit 0, one unit a side
+XU0P AP T0P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.2 fF, the kit's smallest
+XS0P T0P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt matched to the unit
+XU0N AN T0N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.2 fF
+XS0N T0N VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XB1 VDD VSS K10 K10B VLC G1 bootstrap_switch
+XN1P T0P G1 VLC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest: its junction adds to Cp and so shrinks the step
+XN1N T0N G1 VLC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest
+XM1P T0P K20B VREFP VREFP sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest
+XM1N T0N K20B VREFP VREFP sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest
 
-* bit 1, two units
-XU1 VDD VSS AP AN VLC VREFP K11 K11B K21B trim_unit
-XU2 VDD VSS AP AN VLC VREFP K11 K11B K21B trim_unit
+* bit 1, two units a side
+XU1P0 AP T1P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU1P1 AP T1P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XS1P0 T1P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS1P1 T1P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XU1N0 AN T1N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU1N1 AN T1N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XS1N0 T1N VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS1N1 T1N VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XB2 VDD VSS K11 K11B VLC G2 bootstrap_switch
+XN2P T1P G2 VLC VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units' switch in one device
+XN2N T1N G2 VLC VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as its twin
+XM2P T1P K21B VREFP VREFP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units' switch in one device
+XM2N T1N K21B VREFP VREFP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as its twin
 
-* bit 2, four units
-XU3 VDD VSS AP AN VLC VREFP K12 K12B K22B trim_unit
-XU4 VDD VSS AP AN VLC VREFP K12 K12B K22B trim_unit
-XU5 VDD VSS AP AN VLC VREFP K12 K12B K22B trim_unit
-XU6 VDD VSS AP AN VLC VREFP K12 K12B K22B trim_unit
+* bit 2, four units a side
+XU2P0 AP T2P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU2P1 AP T2P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU2P2 AP T2P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU2P3 AP T2P sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XS2P0 T2P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS2P1 T2P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS2P2 T2P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS2P3 T2P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XU2N0 AN T2N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU2N1 AN T2N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU2N2 AN T2N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XU2N3 AN T2N sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit
+XS2N0 T2N VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS2N1 T2N VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS2N2 T2N VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XS2N3 T2N VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ shunt
+XB3 VDD VSS K12 K12B VLC G3 bootstrap_switch
+XN3P T2P G3 VLC VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units' switch in one device
+XN3N T2N G3 VLC VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as its twin
+XM3P T2P K22B VREFP VREFP sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units' switch in one device
+XM3N T2N K22B VREFP VREFP sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as its twin
 .ends trim_array
-
-* one trim unit of both sides with its plate switches
-.subckt trim_unit VDD VSS AP AN VLC VREFP K1 K1B K2B
-XCP AP BP sky130_fd_pr__cap_mim_m3_1 W=1.37 L=1.37 $ 4.6 fF, 2.4 % of Cf
-XCN AN BN sky130_fd_pr__cap_mim_m3_1 W=1.37 L=1.37 $ 4.6 fF, 2.4 % of Cf
-XSBP VDD VSS K1 K1B VLC BP bootstrap_switch
-XSBN VDD VSS K1 K1B VLC BN bootstrap_switch
-XMRP BP K2B VREFP VREFP sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 5 fF only, kept small for its junction
-XMRN BN K2B VREFP VREFP sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 5 fF only, kept small for its junction
-.ends trim_unit

@@ -1,20 +1,19 @@
-import numpy as np
 import pytest
 
 from bealoop.table import MeasurementError
-from bealoop.trim import CENTRE_CODE, CYCLES, figures, parse, pole
+from bealoop.trim import CENTRE_CODE, CODES, CYCLES, figures, parse, pole, search
 
 
-def decay(value, pole_value, offset=0.0, drift=0.0):
+def decay(value, pole_value, drift=0.0):
     """y2 at each cycle for a start value, with a common drift that the difference must cancel."""
-    return [value * pole_value ** n + offset + drift * n for n in range(CYCLES)]
+    return [value * pole_value ** n + drift * n for n in range(CYCLES)]
 
 
 def log_of(runs):
     lines = []
     for (compensated, code, sign), values in runs.items():
         for n, value in enumerate(values):
-            lines.append(f"trim_sample comp={compensated} code={code} sign={sign} n={n} y={value:.9e}")
+            lines.append(f"trim_sample comp={compensated} code={code} sign={sign} n={n} y={value:.12e}")
     return "\n".join(lines)
 
 
@@ -23,56 +22,101 @@ def runs_for(poles, uncompensated=0.7):
     for code, value in poles.items():
         runs[(1, code, 1)] = decay(0.005, value, drift=1e-3)
         runs[(1, code, -1)] = decay(-0.005, value, drift=1e-3)
-    runs[(0, CENTRE_CODE, 1)] = decay(0.005, uncompensated)
-    runs[(0, CENTRE_CODE, -1)] = decay(-0.005, uncompensated)
+        runs[(0, code, 1)] = decay(0.005, uncompensated + 0.001 * code)
+        runs[(0, code, -1)] = decay(-0.005, uncompensated + 0.001 * code)
     return runs
+
+
+def counted(poles):
+    visited = []
+
+    def pole_at(code):
+        visited.append(code)
+        return poles[code]
+
+    return pole_at, visited
 
 
 def test_pole_of_known_decay():
     assert pole(decay(0.005, 0.98), decay(-0.005, 0.98)) == pytest.approx(0.98, abs=1e-9)
-    assert pole(decay(0.005, 1.02), decay(-0.005, 1.02)) == pytest.approx(1.02, abs=1e-9)
+    assert pole(decay(0.005, 1.02, 2e-3), decay(-0.005, 1.02, 2e-3)) == pytest.approx(1.02, abs=1e-9)
+
+
+def test_search_brackets_one_with_few_codes():
+    for start in (0.975, 0.98, 0.985, 0.99, 0.995, 1.0, 1.005, 1.01):
+        poles = {code: start + 0.0065 * (code - CENTRE_CODE) for code in CODES}
+        pole_at, visited = counted(poles)
+        found = search(pole_at)
+        best = min(CODES, key=lambda code: abs(1 - poles[code]))
+        assert min(found, key=lambda code: abs(1 - found[code])) == best
+        assert len(visited) == len(set(visited)) <= 4
+
+
+def test_search_with_uneven_steps():
+    poles = dict(zip(CODES, (0.95, 0.99, 0.991, 0.992, 0.999, 1.004, 1.02, 1.05)))
+    found = search(counted(poles)[0])
+    assert {4, 5} <= set(found)
+    assert figures(parse(log_of(runs_for(found))))["best_code"] == 4
+
+
+def test_search_stops_at_the_ends():
+    low = {code: 0.9 + 0.005 * code for code in CODES}
+    assert max(search(counted(low)[0])) == 7
+    high = {code: 1.01 + 0.005 * code for code in CODES}
+    assert min(search(counted(high)[0])) == 0
 
 
 def test_best_code_either_order():
-    rising = {code: 0.97 + 0.008 * code for code in range(8)}  # code 4 gives 1.002
-    falling = {code: 1.03 - 0.008 * code for code in range(8)}  # code 4 gives 0.998
-    for poles, best in ((rising, 4), (falling, 4)):
+    below_closer = {1: 0.9985, 2: 1.005}
+    above_closer = {1: 0.995, 2: 1.0015}
+    for poles, best in ((below_closer, 1), (above_closer, 2)):
         result = figures(parse(log_of(runs_for(poles))))
         assert result["best_code"] == best
-        assert result["pole_error"] == pytest.approx(0.002, abs=1e-6)
-    skewed = {code: 0.95 + 0.01 * code for code in range(8)}  # code 5 gives 1.0
-    assert figures(parse(log_of(runs_for(skewed))))["best_code"] == 5
-    assert figures(parse(log_of(runs_for(dict(reversed(list(skewed.items())))))))["best_code"] == 5
+        assert result["pole_error"] == pytest.approx(0.0015, abs=1e-6)
 
 
-def test_untrimmed_and_uncompensated():
-    poles = {code: 0.97 + 0.01 * code for code in range(8)}
+def test_figures_of_all_codes():
+    poles = {code: 0.99 + 0.006 * code for code in CODES}
     result = figures(parse(log_of(runs_for(poles, uncompensated=0.69))))
+    assert result["best_code"] == 2
+    assert result["pole_error"] == pytest.approx(0.002, abs=1e-6)
     assert result["pole_error_untrimmed"] == pytest.approx(abs(1 - poles[CENTRE_CODE]), abs=1e-9)
-    assert result["pole_uncompensated"] == pytest.approx(0.69, abs=1e-9)
+    assert result["pole_uncompensated"] == pytest.approx(0.69 + 0.001 * CENTRE_CODE, abs=1e-9)
+    assert result["pole_step_min"] == pytest.approx(0.006, abs=1e-9)
+    assert result["pole_code7"] == pytest.approx(1.032, abs=1e-9)
+
+
+def test_pole_falling_with_code_fails():
+    poles = {code: 1.02 - 0.006 * code for code in CODES}
+    with pytest.raises(MeasurementError, match="rise"):
+        figures(parse(log_of(runs_for(poles))))
 
 
 def test_swapped_runs_fail():
-    runs = runs_for({code: 0.99 for code in range(8)})
+    runs = runs_for({code: 0.99 + 0.006 * code for code in CODES})
     runs[(1, 2, 1)], runs[(1, 2, -1)] = runs[(1, 2, -1)], runs[(1, 2, 1)]
     with pytest.raises(MeasurementError, match="apart"):
         figures(parse(log_of(runs)))
 
 
-def test_missing_code_fails():
-    runs = runs_for({code: 0.99 for code in range(8)})
+def test_missing_run_fails():
+    runs = runs_for({code: 0.99 + 0.006 * code for code in CODES})
     del runs[(1, 6, -1)]
     with pytest.raises(MeasurementError, match="code 6"):
+        figures(parse(log_of(runs)))
+    runs = runs_for({code: 0.99 + 0.006 * code for code in CODES})
+    del runs[(0, CENTRE_CODE, 1)]
+    with pytest.raises(MeasurementError, match="uncompensated"):
         figures(parse(log_of(runs)))
 
 
 def test_truncated_log_fails():
-    text = log_of(runs_for({code: 0.99 for code in range(8)}))
+    text = log_of(runs_for({code: 0.99 + 0.006 * code for code in CODES}))
     with pytest.raises(MeasurementError, match="samples"):
-        parse("\n".join(text.splitlines()[:-3]))
+        parse("\n".join(text.splitlines()[:-2]))
 
 
 def test_garbled_sample_fails():
-    text = log_of(runs_for({code: 0.99 for code in range(8)})).replace("y=", "y=x", 1)
+    text = log_of(runs_for({code: 0.99 + 0.006 * code for code in CODES})).replace("y=", "y=x", 1)
     with pytest.raises(MeasurementError, match="garbled"):
         parse(text)

@@ -1,7 +1,8 @@
-"""Pole of the compensated passive integrator over the eight trim codes.
+"""Pole of the compensated passive integrator and its best trim code.
 
 Each code is simulated twice with y2 starting 10 mV apart; the difference of the two runs
-decays as pole^n whatever the DAC and y1 do, because they are the same in both runs.
+decays as pole^n whatever the DAC and y1 do, because they are the same in both runs. The pole
+rises with the code, so a bracketing search finds the best code in two or three codes.
 """
 
 import argparse
@@ -15,20 +16,23 @@ import numpy as np
 
 from .table import MeasurementError
 
+ROOT = Path(__file__).resolve().parents[2]
 CODES = range(8)
-CENTRE_CODE = 4
-CYCLES = 6
+CENTRE_CODE = 2
+CYCLES = 4
 PERIOD = 195.3125e-9
 # end of p1, where y2 is held and G has settled
 SAMPLE_IN_CYCLE = 85e-9
 START = 0.010
+NOMINAL_STEP = 0.0065
 
 DECK = """* trim search of the compensated passive integrator
 .include {header}
 .include {netlist}
+{trim_array}
 .param vrefp=1.3 vrefn=0.5 vcm=0.9 iref=10u
 .param tclk={period}
-.param code=4 sign=1 compensated=1
+.param code={centre} sign=1
 .param trim2={{floor(code/4)}} trim1={{floor(code/2) - 2*floor(code/4)}} trim0={{code - 2*floor(code/2)}}
 
 VDD vdd 0 {{vdd}}
@@ -60,75 +64,74 @@ VD4 d4 0 0
 VD5 d5 0 0
 VD6 d6 0 0
 VY1P y1p_src 0 {{vcm + 0.6*0.8/7/2}}
-RY1P y1p_src y1p 200
 VY1N y1n_src 0 {{vcm - 0.6*0.8/7/2}}
+RY1P y1p_src y1p 200
 RY1N y1n_src y1n 200
+RY1PU y1p_src y1pu 200
+RY1NU y1n_src y1nu 200
 
 XBIAS vdd 0 iref pd ibota ibg ibq bias
 RBIASOTA vdd ibota 40k
 XCLK vdd 0 clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb stb clock_generator
 XLAD vdd 0 vrefp vcm pd pdb t0 t1 t2 t3 t4 t5 t6 ladder
-XGAIN vdd 0 y2p y2n gop gon t3 ibg pd pdb gain_stage
-XINT2 vdd 0 y1p y1n cfp cfn t3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
+
+* compensated: Cf fed from G, whose output the comparators load
+XINT2 vdd 0 y1p y1n gop gon t3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 + d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2p y2n passive_integrator
-
-* Cf is fed from G for the pole, from the ladder centre for the uncompensated pole
-VCOMP comp 0 {{compensated}}
-VCOMPB compb 0 {{1 - compensated}}
-SGP gop cfp comp 0 bench_switch
-SGN gon cfn comp 0 bench_switch
-SLP t3 cfp compb 0 bench_switch
-SLN t3 cfn compb 0 bench_switch
-.model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e12
-
-* y2 starts at +-sign*{start} V and is let go early in the first p1
-VSTART hold 0 pwl(0 1 20n 1 21n 0)
-VY2P y2p_init 0 {{vrefp + sign*{start}/2}}
-VY2N y2n_init 0 {{vrefp - sign*{start}/2}}
-SY2P y2p_init y2p hold 0 bench_switch
-SY2N y2n_init y2n hold 0 bench_switch
-
-* quantizer comparators load G
+XGAIN vdd 0 y2p y2n gop gon t3 ibg pd pdb gain_stage
 XQ vdd 0 gop gon t0 t1 t2 t3 t4 t5 t6 stb ibq pd q0 q1 q2 q3 q4 q5 q6 quantizer
 
-.option klu xmu=0.4
+* uncompensated: Cf's G-side inputs on the ladder centre
+XINT2U vdd 0 y1pu y1nu t3 t3 t3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
++ d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2pu y2nu passive_integrator
+
+.ic v(y2p)={{vrefp + sign*{start}/2}} v(y2n)={{vrefp - sign*{start}/2}}
+.ic v(y2pu)={{vrefp + sign*{start}/2}} v(y2nu)={{vrefp - sign*{start}/2}}
+
+* Gear at this tolerance lands within 1e-4 of the pole at reltol 1e-5, where trapezoidal
+* integration at reltol 1e-3 was 0.008 off.
+.option klu method=gear reltol=3e-4
 .tran 1n {stop} 0 5n
-.control
-save v(y2p) v(y2n)
-{runs}
-.endc
+.save v(y2p) v(y2n) v(y2pu) v(y2nu)
 .end
 """
 
-
 RUN = """alterparam code = {code}
 alterparam sign = {sign}
-alterparam compensated = {compensated}
 reset
 run
 let y2d = v(y2p) - v(y2n)
-{measures}"""
+let y2du = v(y2pu) - v(y2nu)
+{measures}
+echo {marker}
+"""
+
+MARKER = "trim_run_done"
+SAMPLE = re.compile(r"^trim_sample comp=(\d+) code=(\d+) sign=(-?1) n=(\d+) y=(\S*)\s*$")
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                     r"no such command|^Undefined parameter|Unable to open input file|failed!|doAnalyses")
 
 
 def deck(header, netlist):
-    cases = [(1, code, sign) for code in CODES for sign in (1, -1)] + [(0, CENTRE_CODE, sign) for sign in (1, -1)]
-    runs = []
-    for compensated, code, sign in cases:
-        measures = "\n".join(
-            f"meas tran y{n} find y2d at={n * PERIOD + SAMPLE_IN_CYCLE:.6e}\n"
-            f"echo \"trim_sample comp={compensated} code={code} sign={sign} n={n} y=$&y{n}\""
-            for n in range(CYCLES))
-        runs.append(RUN.format(code=code, sign=sign, compensated=compensated, measures=measures))
     stop = (CYCLES - 1) * PERIOD + SAMPLE_IN_CYCLE + 5e-9
-    return DECK.format(header=header, netlist=netlist, period=PERIOD, start=START, stop=f"{stop:.6e}",
-                       runs="\n".join(runs))
+    trim_array = "" if ".subckt trim_array" in Path(netlist).read_text().lower() else f".include {ROOT / 'spice' / 'trim_array.spice'}"
+    return DECK.format(header=header, netlist=netlist, trim_array=trim_array,
+                       period=PERIOD, centre=CENTRE_CODE, start=START, stop=f"{stop:.6e}")
 
 
-SAMPLE = re.compile(r"^trim_sample comp=(\d+) code=(\d+) sign=(-?1) n=(\d+) y=(\S*)\s*$")
+def commands(code, sign):
+    """Control lines that run one code with one start sign and echo y2 of both circuits."""
+    lines = []
+    for compensated, vector in ((1, "y2d"), (0, "y2du")):
+        for n in range(CYCLES):
+            name = f"y{compensated}n{n}"
+            lines.append(f"meas tran {name} find {vector} at={n * PERIOD + SAMPLE_IN_CYCLE:.6e}")
+            lines.append(f"echo \"trim_sample comp={compensated} code={code} sign={sign} n={n} y=$&{name}\"")
+    return RUN.format(code=code, sign=sign, measures="\n".join(lines), marker=MARKER)
 
 
 def parse(text):
-    """{(compensated, code, sign): [y2 at each cycle]} from the deck's log."""
+    """{(compensated, code, sign): [y2 at each cycle]} from the simulator's log."""
     found = {}
     for line in text.splitlines():
         match = SAMPLE.match(line.strip())
@@ -157,25 +160,110 @@ def pole(plus, minus):
     return float(np.exp(slope))
 
 
-def figures(runs):
-    """Best code, its pole error, the centre code's error and the uncompensated pole."""
+def pole_of(runs, compensated, code):
+    if (compensated, code, 1) not in runs or (compensated, code, -1) not in runs:
+        kind = "compensated" if compensated else "uncompensated"
+        raise MeasurementError(f"no pair of {kind} runs for code {code}")
+    return pole(runs[(compensated, code, 1)], runs[(compensated, code, -1)])
+
+
+def search(pole_at, centre=CENTRE_CODE, every=False):
+    """Poles of the codes visited in bracketing the pole 1 between two adjacent codes.
+
+    The search starts at the centre code. Each next code is the secant's guess from the two
+    nearest poles known (the nominal step while only one is), kept inside the bracket, so most
+    corners need two or three codes.
+    """
     poles = {}
-    for code in CODES:
-        if (1, code, 1) not in runs or (1, code, -1) not in runs:
-            raise MeasurementError(f"no pair of runs for code {code}")
-        poles[code] = pole(runs[(1, code, 1)], runs[(1, code, -1)])
-    if (0, CENTRE_CODE, 1) not in runs or (0, CENTRE_CODE, -1) not in runs:
-        raise MeasurementError("no pair of runs without compensation")
+
+    def at(code):
+        if code not in poles:
+            poles[code] = pole_at(code)
+        return poles[code]
+
+    if every:
+        for code in CODES:
+            at(code)
+    at(centre)
+    for _ in CODES:
+        below = max((code for code, value in poles.items() if value < 1), default=None)
+        above = min((code for code, value in poles.items() if value >= 1), default=None)
+        if below == CODES[-1] or above == CODES[0] or (below is not None and above is not None and above - below == 1):
+            break
+        low = CODES[0] if below is None else below + 1
+        high = CODES[-1] if above is None else above - 1
+        known = sorted(poles, key=lambda code: abs(1 - poles[code]))
+        nearest = known[0]
+        if len(known) > 1 and poles[known[1]] != poles[nearest]:
+            slope = (poles[known[1]] - poles[nearest]) / (known[1] - nearest)
+        else:
+            slope = NOMINAL_STEP
+        guess = nearest + round((1 - poles[nearest]) / slope) if slope > 0 else (low + high) // 2
+        if guess == nearest:
+            guess += 1 if poles[nearest] < 1 else -1
+        at(min(max(guess, low), high))
+    return poles
+
+
+def figures(runs, poles=None):
+    """Best code, its pole error, the centre code's error, the uncompensated pole and the steps."""
+    if poles is None:
+        codes = sorted({code for compensated, code, sign in runs if compensated})
+        poles = {code: pole_of(runs, 1, code) for code in codes}
+    if CENTRE_CODE not in poles:
+        raise MeasurementError(f"no pole at the centre code {CENTRE_CODE}")
+    codes = sorted(poles)
+    if any(poles[a] >= poles[b] for a, b in zip(codes, codes[1:])):
+        raise MeasurementError(f"the pole does not rise with the code: {poles}")
     errors = {code: abs(1 - value) for code, value in poles.items()}
     best = min(errors, key=errors.get)
-    result = {f"pole_code{code}": poles[code] for code in CODES}
+    result = {f"pole_code{code}": poles[code] for code in codes}
+    steps = [(poles[b] - poles[a]) / (b - a) for a, b in zip(codes, codes[1:]) if b - a == 1]
+    if steps:
+        result |= {"pole_step_min": min(steps), "pole_step_max": max(steps)}
     result |= {
         "best_code": best,
         "pole_error": errors[best],
         "pole_error_untrimmed": errors[CENTRE_CODE],
-        "pole_uncompensated": pole(runs[(0, CENTRE_CODE, 1)], runs[(0, CENTRE_CODE, -1)]),
+        "pole_uncompensated": pole_of(runs, 0, CENTRE_CODE),
     }
     return result
+
+
+class Simulator:
+    """One ngspice session on the deck, fed a code at a time."""
+
+    def __init__(self, folder, deck_name, log):
+        self.log = log
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck_name], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def run(self, code, sign):
+        self.process.stdin.write(commands(code, sign))
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            lines.append(line)
+            if line.strip() == MARKER:
+                break
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        if not lines or lines[-1].strip() != MARKER:
+            raise MeasurementError(f"ngspice stopped during code {code}, sign {sign}")
+        failed = [line.strip() for line in lines if FAILURE.search(line)]
+        if failed:
+            raise MeasurementError(f"ngspice failed at code {code}, sign {sign}: {failed[0][:160]}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        return self.process.wait(timeout=60)
 
 
 def main(argv=None):
@@ -183,22 +271,32 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--all-codes", action="store_true", help="simulate all eight codes for the trim table")
     arguments = parser.parse_args(argv)
     if not arguments.header or not arguments.netlist:
         print("trim: give --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)", file=sys.stderr)
         return 2
     folder = Path(arguments.dir)
-    path = folder / "trim.sp"
-    path.write_text(deck(Path(arguments.header).resolve(), Path(arguments.netlist).resolve()))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        print(f"trim: ngspice exited {done.returncode}; see {folder / 'trim.log'}", file=sys.stderr)
-        return 1
-    try:
-        result = figures(parse(done.stdout))
-    except MeasurementError as error:
-        print(f"trim: {error}; see {folder / 'trim.log'}", file=sys.stderr)
+    (folder / "trim.sp").write_text(deck(Path(arguments.header).resolve(), Path(arguments.netlist).resolve()))
+    log_path = folder / "trim.log"
+    text = []
+    with log_path.open("w") as log:
+        simulator = Simulator(folder, "trim.sp", log)
+        try:
+            def pole_at(code):
+                for sign in (1, -1):
+                    text.append(simulator.run(code, sign))
+                return pole_of(parse("".join(text)), 1, code)
+
+            poles = search(pole_at, every=arguments.all_codes)
+            result = figures(parse("".join(text)), poles)
+        except MeasurementError as error:
+            print(f"trim: {error}; see {log_path}", file=sys.stderr)
+            return 1
+        finally:
+            code = simulator.close()
+    if code != 0:
+        print(f"trim: ngspice exited {code}; see {log_path}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
