@@ -13,5 +13,5 @@ column, past their twins on the next spine: T2N to T2P alone had 47 fF, and T2P 
 3. The unit pitch grew from 4.6 to 5.2 um and the row pitch from 7.2 to 9.0 um, so that every via
    pad keeps 1.34 um from a capacitor's bottom plate.
 
-The extracted step is now 4.6 fF at tt (3.8 at ff_hot, 5.5 at ss), 1.6 to 1.9 % of the extracted
+The extracted step is now 4.6 fF at tt (3.8 at ff_hot, 5.5 at ss), 2.0 to 2.3 % of the extracted
 Cf at code 7.
