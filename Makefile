@@ -35,8 +35,8 @@ wake: setup all
 
 # m* at the deck's error control against ten times tighter, at tt and ff_hot
 wake-numerics: setup all
-	signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) --out build/numerics/normal
-	BEALOOP_WAKE_RELTOL=1e-5 signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) --out build/numerics/tight
+	signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/normal
+	BEALOOP_WAKE_RELTOL=2e-5 signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/tight
 	PYTHONPATH=python $(PYTHON) -m bealoop.numerics build/numerics/normal build/numerics/tight | tee build/numerics/table.md
 
 trim: setup all
@@ -44,6 +44,31 @@ trim: setup all
 
 pd: setup all
 	signoff sim signoff/bealoop.toml pd --corner ff_hot --samples 0
+
+# block benches and trim at the crossings of supply, temperature and passives, one bench at a
+# time with its corners two at a time
+CROSSINGS_CONFIG := benches/crossings/crossings.toml
+CROSSINGS_CORNERS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSINGS_BENCHES := ota_loop gain_loop ota_settle pd gain_startup switches headroom_ota headroom_gain \
+	comparator_threshold ota_offset
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+
+# A bench that stops with an error leaves its figures missing, and the table shows them as
+# failures, so the loop goes on to the next bench. Trim runs without its mismatch samples.
+crossings: setup all
+	mkdir -p $(CROSSINGS_OUT)
+	for bench in $(CROSSINGS_BENCHES); do \
+		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS_CORNERS) -j $(CROSSINGS_JOBS) \
+			--out $(CROSSINGS_OUT)/$$bench 2>&1 | tee $(CROSSINGS_OUT)/$$bench.log; \
+	done
+	signoff sim $(CROSSINGS_CONFIG) trim --corner $(CROSSINGS_CORNERS) --samples 0 -j $(CROSSINGS_JOBS) \
+		--out $(CROSSINGS_OUT)/trim 2>&1 | tee $(CROSSINGS_OUT)/trim.log
+	PYTHONPATH=python $(PYTHON) -m bealoop.crossings $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) \
+		--corners $(CROSSINGS_CORNERS) --benches $(CROSSINGS_BENCHES) trim --without-samples trim \
+		--output $(CROSSINGS_OUT)/table.rst
 
 clean:
 	rm -rf build

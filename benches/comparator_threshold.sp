@@ -7,7 +7,7 @@ comparator threshold with a 100 mV common-mode gap between signal and reference
 .param period = 20n
 .param first_ramp = 100n
 .param span = 200m
-.param ramp_time = 8000n
+.param ramp_time = 4000n
 .param vtest = 0.4*4/7
 
 VDD vdd 0 {vdd}
@@ -64,7 +64,7 @@ CD6 d6 0 30f
 save v(d5) v(stb) v(vdd)
 run
 let period = 20e-9
-let ramp_time = 8000e-9
+let ramp_time = 4000e-9
 let span = 200e-3
 let vref_diff = 0.4 * 4 / 7
 

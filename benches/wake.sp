@@ -65,7 +65,9 @@ CL1 d1 0 20f
 CL0 d0 0 20f
 CLV valid 0 20f
 
-.option reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-13 xmu=0.4 trtol=3
+* The mean code is a sum of integrated charge, so the Newton tolerance is tighter than the default.
+* At chgtol 1e-13 the kit's flops miscounted at ff_hot; xmu 0.4 damps trapezoidal ringing on them.
+.option reltol=2e-4 klu vntol=1e-5 abstol=1e-10 chgtol=3e-14 xmu=0.4
 .tran 0.5n 26.95u 0 10n
 .control
 set num_threads=1

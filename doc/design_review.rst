@@ -89,11 +89,15 @@ First review
      - ``trim`` prints ``pole_uncompensated`` (Cf fed from the ladder centre instead of G), row
        ``pole_uncompensated``
 
-Second review
--------------
+Review after the first circuit
+-------------------------------
 
-A second reading of the plan against the specification, with nothing simulated, gave three more
-cases. Each was checked with the shortest run that could show it.
+The first whole circuit showed the mean code moving with ngspice's Newton tolerance, a run time
+far above what CI can afford, a third of the transistors in boost circuits and capacitors that the
+kit's Magic generator cannot draw. The plan was revised for these and read again by a reviewer who
+had no part in it. Findings 12 to 16 carry the plan's own numbers, and R1 to R9 are the repairs
+made for the same review. Rows named in the last column are rows of ``signoff/bealoop.toml`` or of
+a block's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +109,117 @@ cases. Each was checked with the shortest run that could show it.
      - Fix as built
      - Covered by
    * - 12
+     - A deselected trim unit floats and keeps part of its weight, so the pole steps were 0.0036 to
+       0.0068 and ss_hot already needed code 7. Extraction removes the wire estimate on plate A.
+     - breaks the pole row at ss_hot, extracted
+     - Every trim unit is a 2 um MIM cell with a matched shunt to VSS on its far plate, and the
+       units of a bit share plate switches scaled with its weight. The base capacitor is sized for
+       the drawn plate load. Best code 1 to 6 at every corner and every mismatch sample is a row.
+     - ``trim`` at every corner and 8 samples on the extracted integrator, rows ``pole_trimmed``,
+       ``pole_trimmed_mismatch``, ``trim_best_code``, ``trim_best_code_mismatch``
+   * - 13
+     - Plate A of Cf would run through undrawn top-level wiring, which is neither extracted nor
+       estimated. Each femtofarad there moves the pole by 0.0015.
+     - makes the extracted pole row wrong by up to 3 codes
+     - trim_array is drawn as a subcell of the passive integrator and extracted with it. The main
+       configuration lists passive_integrator and not trim_array, which keeps a configuration of its
+       own (row ``trim_steps``).
+     - ``pole_trimmed`` on the extracted passive integrator; ``signoff/trim_array.toml``
+   * - 14
+     - The loop is chaotic, so two sound runs can differ by up to 0.45 % of full scale in the raw
+       mean, and a tolerance test on the mean gives wrong verdicts.
+     - makes the numerical check and the budget wrong
+     - The wake command reads y1 at its hold instant at both ends of the window and prints the
+       window term and m* = mean + (y1 end - y1 start) / (a x 128) beside the mean code.
+     - ``wake`` prints ``window_term_pct`` and ``m_star``; ``make wake-numerics`` compares m* with a
+       run at ten times tighter tolerance
+   * - 15
+     - A short early-release run that stops after VALID cannot bound the 128-code mean.
+     - makes the early-release coverage unverifiable
+     - The wake command runs a short latest-release run (PD 1 ns after a CLK edge) that stops at
+       VALID for ``valid_us``, then the 128-code run from the earliest release (PD 1 ns before an
+       edge) at every corner. The row ``mean_code_error_early`` is removed, since the locked
+       ``mean_code_error`` row now reads the earliest release.
+     - ``wake`` at every corner, rows ``valid_time``, ``mean_code_error``,
+       ``mean_code_error_typical``
+   * - 16
+     - The wake command with the model's block benches could not fit its budget, and the rows' run
+       counts added up to 200 CPU-minutes.
+     - CI would pass its time limit on two cores
+     - The trim search brackets the best code in two or three codes. The tolerance check is a make
+       target. The model and its block benches are not built yet.
+     - CPU minutes printed by ``.ci/run``
+   * - R1
+     - The mean code moved with Newton's tolerance (-1.51 % at reltol 1e-3, +0.054 % at 1e-4).
+     - breaks the mean-code row
+     - The wake deck runs at reltol 1e-4 with trapezoidal integration damped by xmu 0.4 and
+       trtol 3. The comparison with ten times tighter tolerance is in the numerics note.
+     - ``make wake-numerics`` at tt and ff_hot, m* within 0.1 % of full scale
+   * - R2
+     - A 128-code run took 13.5 to 21 CPU-minutes against 10, and CI's simulations 163.5
+       CPU-minutes against 150.
+     - CI would pass its time limit on two cores
+     - See the README for the time of one run and of CI. The rest is open in ``signoff/pending``.
+     - CPU minutes printed by ``.ci/run``
+   * - R3
+     - 46 boost circuits held 460 of 1,436 transistors.
+     - costs run time
+     - ``bootstrap_switch`` is only the boost circuit. Switches that share an input and a phase
+       share one (the seven input units of a side, the trim units of a bit), 17 boost circuits in
+       all. The bootstrap switch rows moved from 688 and 737 ohm to 693 and 740 ohm at ss_cold.
+     - ``switches`` at ss_cold, ``trim_steps`` on the drawn trim array
+   * - R4
+     - The trim unit, C2 and Ci lay outside the 2 to 30 um that the kit's Magic generator draws.
+     - blocks the layout
+     - The trim unit is 2 um, C2 is four 21.53 um units a side and Ci six 27.74 um units a side.
+       Wide devices have the finger counts of their layout.
+     - DRC and LVS of the four drawn configurations
+   * - R5
+     - Trim range (finding 12).
+     - as 12
+     - as 12
+     - as 12
+   * - R6
+     - Thermometer bubbles: 1 to 7 per 128 codes on the first circuit, 17 at ss_hot on the
+       extracted core.
+     - breaks the code, and the mean through the DAC
+     - The strobe came 0.7 ns after p1 fell, while the p1 boost circuits were still pulling G's
+       outputs and the ladder centre down at turn-off. It now has its own delay, 12 to 15 ns after
+       p1 falls, and p2 follows it by about 3.5 ns.
+     - rows ``thermometer_bubbles`` and ``thermometer_bubbles_typical`` on every 128-code run
+   * - R7
+     - Each row at its worst phase (finding 15).
+     - as 15
+     - as 15
+     - as 15
+   * - R8
+     - The trim bench fed Cf through ideal switches and started y2 through another.
+     - makes the pole figure partly ideal
+     - The compensated and the uncompensated pole come from two circuits, and y2 starts from an
+       initial condition of plus and minus 10 mV.
+     - ``trim`` at every corner
+   * - R9
+     - ``make wake`` ran four whole conversions.
+     - minor
+     - ``make wake`` runs one, at +0.37 of full scale and the earliest release.
+     - the Makefile
+
+Further cases
+-------------
+
+A later reading of the plan against the specification, with nothing simulated, gave three more
+cases. Each was checked with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 17
      - The OTA's offset adds one-to-one to the input, since the first integrator has no auto-zero.
        Full scale is 0.8 V, so the 1 % mean-code limit is 8 mV, and up to 0.33 % goes to the window
        error. An ordinary untrimmed folded cascode with 6 mV of offset would miss the limit, and the
@@ -113,7 +228,7 @@ cases. Each was checked with the shortest run that could show it.
      - The offset is budgeted at 4 mV (3 sigma) and measured on fixed-seed mismatch samples at every
        corner. The OTA's folding sources and sinks are sized for it.
      - ``ota_offset`` with 10 samples at every corner, row ``ota_offset``
-   * - 13
+   * - 18
      - The SNDR model leaves out sampling-switch distortion and reference settling, which could cost
        10 dB without moving any other row.
      - can break the SNDR row
@@ -121,11 +236,13 @@ cases. Each was checked with the shortest run that could show it.
        transistor bench of the input switches, reference switches and first integrator, stepped in
        input level and DAC code at each corner.
      - listed in ``signoff/pending`` with the model
-   * - 14
+   * - 19
      - Only tt ran the earliest reset release. At a slow corner G and the ladder may still be settling
        at the earliest release, so the first codes are wrong and y1 starts the window far from its
        value, which moves the mean by 1.6 %.
      - can break the mean-code row
      - A wake run at +0.37 of full scale with PD falling 1 ns before a CLK edge at every other corner.
-       The case did not show: the worst mean error of these runs was 0.84 % at ss_cold.
-     - ``wake`` at ss_cold, ss_hot and ff_hot, row ``mean_code_error_early``
+       The case did not show: the worst mean error of these runs was 0.84 % at ss_cold. Since
+       finding 15 every 128-code run uses the earliest release, and the own row
+       ``mean_code_error_early`` is part of the locked ``mean_code_error`` row.
+     - ``wake`` at every corner, row ``mean_code_error``

@@ -18,11 +18,21 @@ proc square {layer x y size} {
     rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 
-# Cuts are painted last, because metal painted over a contact in Magic breaks it.
+# Cuts are painted last, because metal painted over a contact in Magic breaks it. Centres go
+# on the 5 nm grid, because a cut centred between grid points can round below its size, and
+# Magic then writes no cut at all.
 set cuts {}
-proc via1 {x y} { global cuts; square m1 $x $y 0.32; square m2 $x $y 0.32; lappend cuts [list via1 $x $y 0.26] }
-proc via2 {x y} { global cuts; square m2 $x $y 0.37; square m3 $x $y 0.37; lappend cuts [list via2 $x $y 0.28] }
-proc via3 {x y} { global cuts; square m3 $x $y 0.38; square m4 $x $y 0.38; lappend cuts [list via3 $x $y 0.32] }
+proc via {cut lower upper pad size x y} {
+    global cuts
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
+    square $lower $x $y $pad
+    square $upper $x $y $pad
+    lappend cuts [list $cut $x $y $size]
+}
+proc via1 {x y} { via via1 m1 m2 0.32 0.26 $x $y }
+proc via2 {x y} { via via2 m2 m3 0.37 0.28 $x $y }
+proc via3 {x y} { via via3 m3 m4 0.38 0.32 $x $y }
 
 # place a generator cell with its centre at x y
 proc place {name device x y args} {

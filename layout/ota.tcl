@@ -20,10 +20,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 with metal1 and metal2 pads long in x (horizontal) or in y (vertical). The metal1 pads
-# are 10 nm wider than the rule, because the generator rounds finger positions of a
-# 0.475 um pitch away from the device centre.
+# via1 with metal1 and metal2 pads long in x (horizontal) or in y (vertical), its centre on the
+# 5 nm grid: a centre between grid points can round the cut below 0.26 um, and Magic then
+# writes no cut at all. The metal1 pads are 10 nm wider than the rule, because the generator
+# rounds finger positions of a 0.475 um pitch away from the device centre.
 proc via1 {x y {m1 h} {m2 h}} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     if {$m1 == "h"} {rect m1 [expr {$x-0.17}] [expr {$y-0.13}] [expr {$x+0.17}] [expr {$y+0.13}]} \
     else {rect m1 [expr {$x-0.14}] [expr {$y-0.16}] [expr {$x+0.14}] [expr {$y+0.16}]}
     if {$m2 == "h"} {rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]} \
@@ -32,12 +35,16 @@ proc via1 {x y {m1 h} {m2 h}} {
 }
 
 proc via2 {x y} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     rect m2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
     rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 
 proc via3 {x y} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     rect m4 [expr {$x-0.25}] [expr {$y-0.2}] [expr {$x+0.25}] [expr {$y+0.2}]
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]

@@ -19,28 +19,51 @@ def from_times(line):
     return sum(int(minutes) + float(seconds) / 60 for minutes, seconds in parts)
 
 
-def from_logs(folder):
-    """Minutes of every ngspice run under folder: the last analysis time that each log reports."""
-    total = 0.0
-    found = 0
-    for path in Path(folder).rglob("*.log"):
+def log_minutes(folder):
+    """{log path relative to folder: minutes} of every ngspice log, from the last analysis time it reports."""
+    minutes = {}
+    for path in sorted(Path(folder).rglob("*.log")):
         text = path.read_text(errors="replace")
         times = ANALYSIS.findall(text)
-        seconds = float(times[-1]) if times else sum(float(value) for value in TRANSIENT.findall(text))
-        if times or TRANSIENT.search(text):
-            total += seconds / 60
-            found += 1
-    if not found:
+        if times:
+            minutes[path.relative_to(folder)] = float(times[-1]) / 60
+        elif TRANSIENT.search(text):
+            minutes[path.relative_to(folder)] = sum(float(value) for value in TRANSIENT.findall(text)) / 60
+    if not minutes:
         raise ValueError(f"no ngspice log with an analysis time under {folder}")
-    return total
+    return minutes
+
+
+def from_logs(folder):
+    """Minutes of every ngspice run under folder."""
+    return sum(log_minutes(folder).values())
+
+
+def by_bench(folder):
+    """{configuration/bench: minutes}, the bench being the folder under spec/ where there is one."""
+    groups = {}
+    for path, minutes in log_minutes(folder).items():
+        parts = path.parts
+        if "spec" in parts[:-1]:
+            at = parts.index("spec")
+            key = "/".join(parts[:at] + parts[at + 1:at + 2])
+        else:
+            key = "/".join(parts[:-1][:2]) or "."
+        groups[key] = groups.get(key, 0.0) + minutes
+    return groups
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("times", nargs="?")
     parser.add_argument("--logs")
+    parser.add_argument("--by-bench", action="store_true", help="with --logs, one line per configuration and bench")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.logs and arguments.by_bench:
+            for key, minutes in sorted(by_bench(arguments.logs).items(), key=lambda item: -item[1]):
+                print(f"{minutes:7.1f}  {key}")
+            return 0
         minutes = from_logs(arguments.logs) if arguments.logs else from_times(arguments.times or "")
     except ValueError as error:
         print(f"cpu_minutes: {error}", file=sys.stderr)

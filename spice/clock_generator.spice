@@ -113,7 +113,7 @@ XCORE2N2 core2 en2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 a
 * p2 rise delay, the non-overlap gap
 XGAP2IN gap2_d core2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit drive into the RC
 XGAP2IP gap2_d core2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit drive into the RC
-XRGAP2 gap2_d gap2_x VSS sky130_fd_pr__res_high_po W=0.35 L=15 $ gap delay, poly R and MIM C track better than gate delays
+XRGAP2 gap2_d gap2_x VSS sky130_fd_pr__res_high_po W=0.35 L=80 $ p2 follows the delayed strobe by about 3.5 ns, the decision and the D drivers
 XCGAP2 gap2_x VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, sets the RC with the resistor
 XGAP2ON gap2 gap2_x VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, switches at mid-rail of the RC ramp
 XGAP2OP gap2 gap2_x VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, switches at mid-rail of the RC ramp
@@ -168,9 +168,19 @@ XBP2EB2P bp2eb_2 bp2eb_1 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.2 nf=1 ad=1.45 
 XBP2EB3N P2EB bp2eb_2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 pF in under 1 ns
 XBP2EB3P P2EB bp2eb_2 VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=0.2 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.5 pF in under 1 ns
 
-* strobe, the p2 region before its gap delay
-XBSTB0N bstb_0 core2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
-XBSTB0P bstb_0 core2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.2 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ unit
+* strobe, the p2 region after its own delay
+* The p1 boost circuits pull their inputs (G's outputs, the ladder centre) for several ns after
+* they turn off, so the comparators strobe only once those nodes have settled.
+XSTBDIN stbd_d core2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit drive into the RC
+XSTBDIP stbd_d core2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit drive into the RC
+XRSTBD stbd_d stbd_x VSS sky130_fd_pr__res_high_po W=0.35 L=60 $ strobe 12 to 15 ns after p1 falls
+XCSTBD stbd_x VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, sets the RC with the resistor
+XSTBDON stbd stbd_x VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, switches at mid-rail of the RC ramp
+XSTBDOP stbd stbd_x VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, switches at mid-rail of the RC ramp
+XSTBNA bstb_0 core2 bstb_s VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, so STB falls with the p2 region
+XSTBNB bstb_s stbd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+XSTBPA bstb_0 core2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.2 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ unit
+XSTBPB bstb_0 stbd VDD VDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.2 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ unit
 XBSTB1N STB bstb_0 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.2 pF in under 1 ns
 XBSTB1P STB bstb_0 VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.2 pF in under 1 ns
 .ends clock_generator

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from cpu_minutes import from_logs, from_times  # noqa: E402
+from cpu_minutes import by_bench, from_logs, from_times  # noqa: E402
 
 
 def test_times_line():
@@ -32,3 +32,13 @@ def test_logs_take_the_analysis_time_not_the_elapsed_time(tmp_path):
 def test_no_logs_fails(tmp_path):
     with pytest.raises(ValueError, match="no ngspice log"):
         from_logs(tmp_path)
+
+
+def test_minutes_by_bench(tmp_path):
+    for folder, seconds in [("bealoop/spec/wake/tt", 600), ("bealoop/spec/wake/ss_cold", 1200),
+                            ("bealoop/spec/trim/tt", 120), ("ota/spec/ota_gain/tt", 6)]:
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    (tmp_path / "ota" / "lvs").mkdir()
+    (tmp_path / "ota" / "lvs" / "netgen.log").write_text("Circuits match uniquely.\n")
+    assert by_bench(tmp_path) == pytest.approx({"bealoop/wake": 30.0, "bealoop/trim": 2.0, "ota/ota_gain": 0.1})

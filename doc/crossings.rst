@@ -1,0 +1,126 @@
+Crossings of supply, temperature and passives
+=============================================
+
+The four locked corners pair the low supply with slow transistors and the high supply with fast
+ones, and tie the resistors and capacitors to the transistors (high at ss, low at ff). The
+specification's ranges of 1.62 to 1.98 V and -40 to 125 C also allow the crossings, so we run the
+block benches at four more corners. They are defined in ``benches/crossings/crossings.toml``, which
+includes ``signoff/bealoop.toml`` and adds only these corners. They are a make target and not part of CI.
+
+================  =======  ======  ===========  ==========================
+Corner            Process  Supply  Temperature  Resistors and capacitors
+================  =======  ======  ===========  ==========================
+ss_cold_high      ss       1.98 V  -40 C        high
+ff_hot_low        ff       1.62 V  125 C        low
+ss_passives_low   ss       1.62 V  -40 C        low
+ff_passives_high  ff       1.98 V  125 C        high
+================  =======  ======  ===========  ==========================
+
+Running them
+------------
+
+``make crossings`` runs every deck bench of the main configuration and the trim bench, one bench at
+a time, each as::
+
+    signoff sim benches/crossings/crossings.toml BENCH \
+        --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high -j 2 --out build/crossings/BENCH
+
+Trim runs with ``--samples 0``. The whole target then calls::
+
+    PYTHONPATH=python python3 -m bealoop.crossings benches/crossings/crossings.toml build/crossings \
+        --corners ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high \
+        --benches ota_loop gain_loop ota_settle pd gain_startup switches headroom_ota headroom_gain \
+        comparator_threshold ota_offset trim --without-samples trim --output build/crossings/table.rst
+
+which reads the ``name = value`` lines of each run's log (``run.log`` of a deck, ``command.log`` of
+a command bench), takes the limits from the rows of the main configuration and its locked limits,
+and prints the table below. A figure that is missing or not a number is a failure, and the target
+ends with an error when any row fails. ``CROSSINGS_OUT`` moves the output folder.
+
+Two parts are left out. The wake bench is not run, because its 128-code run takes about
+10 CPU-minutes a corner. The trim rows with 8 mismatch samples are listed as not run, because they
+would add 32 trim searches of 2 to 6 CPU-minutes each. ota_offset does run its 10 mismatch samples
+at every crossing, since each sample is one operating point and the 40 runs take under a minute.
+
+The whole target took 2,541 CPU-seconds (42 CPU-minutes) and 22 minutes of wall time on two cores.
+comparator_threshold (4.2 to 5.0 CPU-minutes a corner) and trim (3.5 to 5.7) take 87 % of it.
+
+Limits
+------
+
+Each row's limit is applied at every crossing, also where the row itself names fewer corners: the
+switch and headroom rows (ss_cold only), the comparator threshold (hot corners), the power-down
+current (ff_hot) and the OTA settling, which is a stretch row at the slow corners. A lone maximum is
+met by the figure's magnitude. The offset row is the mean plus or minus 3 sigma of its 10 samples,
+and the table shows the worse end.
+
+Netlists
+--------
+
+The OTA, G and the passive integrator (with its trim array) are simulated from their extracted
+layouts wherever a bench contains them, and every other block from its schematic.
+
+====================  ==============================================================
+Bench                 Extracted blocks
+====================  ==============================================================
+ota_loop              OTA
+ota_settle            OTA
+headroom_ota          OTA
+ota_offset            OTA
+gain_loop             G
+gain_startup          G
+headroom_gain         G
+trim                  G, passive integrator
+pd                    OTA, G, passive integrator
+switches              none, schematic only
+comparator_threshold  none, schematic only
+====================  ==============================================================
+
+Results
+-------
+
+====================  ==============================  ======================  ============  ==========  ===============  ================  ========
+Bench                 Figure                          Limit                   ss_cold_high  ff_hot_low  ss_passives_low  ff_passives_high  Result
+====================  ==============================  ======================  ============  ==========  ===============  ================  ========
+ota_loop              phase_margin_deg                at least 55 deg         70.85         69.98       67.41            72.48             pass
+ota_loop              cmfb_phase_margin_deg           at least 45 deg         90.84         97.26       97.27            92.08             pass
+gain_loop             cmfb_phase_margin_deg           at least 45 deg         53.11         60.4        60.1             53.54             pass
+gain_loop             gain                            8.742 to 9.858          9.815         8.707 fail  9.307            9.491             fail
+ota_settle            settle_ns                       at most 70 ns, stretch  49.32         30.5        35.57            37.25             pass
+pd                    supply_ua                       at most 10 uA           0.758         1.605       0.6159           2.22              pass
+gain_startup          startup_ns                      at most 780 ns          559.1         415.7       539.4            467.7             pass
+switches              ron_boot_0p9_ohm                at most 2000 ohm        511.4         837.2       720.7            645.6             pass
+switches              ron_boot_1p3_ohm                at most 2000 ohm        530.2         878.3       776.1            659.4             pass
+switches              ron_pmos_1p3_ohm                at most 4000 ohm        3103          1251        2524             1315              pass
+switches              ron_nmos_0p5_ohm                at most 4000 ohm        491.3         964.9       1051             590.3             pass
+headroom_ota          ota_sat_margin_mv               at least 50 mV          167.4         51.36       65.72            133.8             pass
+headroom_gain         g_sat_margin_mv                 at least 50 mV          387.3         207.9       299.4            413.7             pass
+comparator_threshold  threshold_error_mv              at most 22.9 mV         7.747         0.2525      5.247            7.247             pass
+ota_offset            offset_mv (3 sigma of 10)       at most 4 mV            1.983         1.98        1.983            1.977             pass
+trim                  pole_error                      at most 0.005           0.001708      0.001018    0.003576         0.003442          pass
+trim                  pole_error (every sample of 8)  at most 0.005           not run       not run     not run          not run           not run
+trim                  pole_error_untrimmed            reported                0.006444      0.0224      0.01062          0.01054           reported
+trim                  pole_uncompensated              0.6 to 0.75             0.6591        0.6587      0.6588           0.6597            pass
+trim                  best_code                       1 to 6                  1             7 fail      4                4                 fail
+trim                  best_code (every sample of 8)   1 to 6                  not run       not run     not run          not run           not run
+====================  ==============================  ======================  ============  ==========  ===============  ================  ========
+
+Two rows fail, both at ff_hot_low (ff, 1.62 V, 125 C).
+
+G's gain is 8.707 against at least 8.742. At 1.62 V and 125 C the output resistance of G's PMOS
+loads shunts the load resistor, which is the deficit described for ss_hot in the note "Gain stage
+gain low at ss_hot after fingering", and fast devices make it larger. With the same layouts G is
+9.44 at ff_hot (1.98 V) and 8.94 at ss_hot, so the supply alone costs 0.73 at ff. headroom_gain
+shows the common-mode controlled load with 0.21 V of Vds - Vdsat at ff_hot_low, against 0.56 V at
+ff_hot and 0.24 V at ss_hot, and G draws 302 uA there against 233 uA at ss_hot.
+
+The best trim code is 7 against 1 to 6. The pole error is still met (0.0010), but only at the last
+code, so the spare code at the top end that the row asks for is used up. The pole at the
+design-centre code 2 is 0.9776, against 1.0011 at ff_hot and 0.9803 at ss_hot (best code 5 there).
+The compensation through Cf scales with G, and G is lowest at this corner, so the pole sits furthest
+below 1.
+
+Three passing rows have little margin. G's gain at ss_cold_high is 9.815, 0.4 % under its maximum.
+The OTA's saturation margin at ff_hot_low is 51.4 mV against 50 mV. At the two passive crossings
+the trimmed pole error is 0.0034 to 0.0036, because the trim steps there are uneven: at
+ff_passives_high the step from code 2 to 3 is 0.0010 and from code 3 to 4 is 0.0130.
