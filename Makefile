@@ -35,8 +35,8 @@ wake: setup all
 
 # m* at the deck's error control against ten times tighter, at tt and ff_hot
 wake-numerics: setup all
-	signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/normal
-	BEALOOP_WAKE_RELTOL=2e-5 signoff sim signoff/bealoop.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/tight
+	signoff sim benches/numerics/numerics.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/normal
+	BEALOOP_WAKE_RELTOL=2e-5 signoff sim benches/numerics/numerics.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/tight
 	PYTHONPATH=python $(PYTHON) -m bealoop.numerics build/numerics/normal build/numerics/tight | tee build/numerics/table.md
 
 trim: setup all

@@ -25,11 +25,11 @@ VP2B p2b 0 pulse({vdd} 0 100n 1n 1n 88n {tclk})
 VP2E p2e 0 pulse(0 {vdd} 100n 1n 1n 86n {tclk})
 VP2EB p2eb 0 pulse({vdd} 0 100n 1n 1n 86n {tclk})
 
-* two copies started 10 mV apart at code 2; the DAC holds +1/7 in both
+* two copies started 10 mV apart at code 3; the DAC holds +1/7 in both
 XA vdd 0 y1p y1n vlc vlc vlc vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
-+ high high high high 0 0 0 0 high 0 y2pa y2na passive_integrator
++ high high high high 0 0 0 high high 0 y2pa y2na passive_integrator
 XB vdd 0 y1p y1n vlc vlc vlc vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
-+ high high high high 0 0 0 0 high 0 y2pb y2nb passive_integrator
++ high high high high 0 0 0 high high 0 y2pb y2nb passive_integrator
 .ic v(y2pa)=1.305 v(y2na)=1.295 v(y2pb)=1.295 v(y2nb)=1.305
 
 .option method=gear reltol=3e-4

@@ -19,7 +19,7 @@ Bealoop wake-up from power-down and 128-code mean at a DC input
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 vcm=0.9 iref=10u
 .param vin_fs=0.37 pd_phase_ns=-1
-.param trim2=0 trim1=1 trim0=0
+.param trim2=0 trim1=1 trim0=1
 .param tclk=195.3125n
 .param tedge={tclk + 0.5n}
 

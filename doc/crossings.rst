@@ -37,8 +37,8 @@ a command bench), takes the limits from the rows of the main configuration and i
 and prints the table below. A figure that is missing or not a number is a failure, and the target
 ends with an error when any row fails. ``CROSSINGS_OUT`` moves the output folder.
 
-Two parts are left out. The wake bench is not run, because its 128-code run takes about
-10 CPU-minutes a corner. The trim rows with 8 mismatch samples are listed as not run, because they
+Two parts are left out. The wake bench is not run, because its 128-code run takes 15 to 30
+CPU-minutes a corner. The trim rows with 8 mismatch samples are listed as not run, because they
 would add 32 trim searches of 2 to 6 CPU-minutes each. ota_offset does run its 10 mismatch samples
 at every crossing, since each sample is one operating point and the 40 runs take under a minute.
 
@@ -78,6 +78,9 @@ comparator_threshold  none, schematic only
 
 Results
 -------
+
+The table below was made before the strobe was delayed and before the trim array was re-centred,
+so its trim rows describe the earlier array.
 
 ====================  ==============================  ======================  ============  ==========  ===============  ================  ========
 Bench                 Figure                          Limit                   ss_cold_high  ff_hot_low  ss_passives_low  ff_passives_high  Result

@@ -320,7 +320,11 @@ mos pfet 2 0.15 {CFAP Y2P} {P2B} VDD
 mos pfet 2 0.15 {CFAN Y2N} {P2B} VDD
 
 # trim array, its top a gap below the column
-set ytrim [expr {$cursor - 60.0}]
+box 0 0 0 0
+getcell trim_array child 0 0 parent 0 0
+set bb [box values]
+delete
+set ytrim [expr {$cursor - 5.0 - [lindex $bb 3] / 200.0}]
 box 0 0 0 0
 getcell trim_array child 0 0 parent 0 [um $ytrim]
 set bb [box values]

@@ -1,9 +1,9 @@
 # trim_array: Cf of both sides with its 3-bit trim, unit array above a column of switches
 
 # Devices stand in one column, each with its own guard ring, and every terminal leaves on
-# metal2 westward to a vertical metal3 spine of its net. The 2 um units sit in a common-centroid
-# array east of the spines, inside a ring of dummies, with their tracks in the channel below
-# each row.
+# metal2 westward to a vertical metal3 spine of its net. The units and their shunts sit in a
+# common-centroid array above the column, inside a ring of dummies, and the spines of their
+# floating plates stand between the column and the array.
 
 drc off
 snap internal
@@ -22,43 +22,67 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 with metal1 and metal2 pads long in x (horizontal) or in y (vertical). The metal1 pads
-# are 10 nm wider than the rule, because the generator rounds finger positions of a
-# 0.475 um pitch away from the device centre.
+# Cuts are painted last, because metal painted over a contact in Magic can break it.
+set cuts {}
+
+# via1 with metal1 and metal2 pads long in x (horizontal) or in y (vertical), its centre on the
+# 5 nm grid, because a centre between grid points can round the cut below 0.26 um and Magic then
+# writes no cut at all. The metal1 pads are 10 nm wider than the rule, because the generator
+# rounds finger positions of a 0.475 um pitch away from the device centre.
 proc via1 {x y {m1 h} {m2 h}} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     if {$m1 == "h"} {rect m1 [expr {$x-0.17}] [expr {$y-0.13}] [expr {$x+0.17}] [expr {$y+0.13}]} \
     else {rect m1 [expr {$x-0.14}] [expr {$y-0.16}] [expr {$x+0.14}] [expr {$y+0.16}]}
     if {$m2 == "h"} {rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]} \
     else {rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]}
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    global cuts
+    lappend cuts [list via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]]
 }
 
 proc via2 {x y} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     rect m2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
     rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    global cuts
+    lappend cuts [list via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]]
 }
 
 proc via3 {x y} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     rect m4 [expr {$x-0.25}] [expr {$y-0.2}] [expr {$x+0.25}] [expr {$y+0.2}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    global cuts
+    lappend cuts [list via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]]
 }
 
 # Spine tracks, west to east. Inner nets of the boost circuits and gates reuse a track each,
-# because every instance has a band of its own. The floating plates' spines stand apart,
-# because their load shrinks the trim step.
+# because every instance has a band of its own.
 set tracks {VDD VSS VLC AP VREFP P1E P1EB P2E P2EB TRIM0 TRIM1 TRIM2 AN B0P B0N
     G0 G1 G2 G3 K10 K10B K20 K20B K11 K11B K21 K21B K12 K12B K22 K22B
-    T0P T0N T1P T1N T2P T2N YS TOP BOT PGATE MID}
+    YS TOP BOT PGATE MID}
 set x 1.0
 foreach net $tracks {
     if {$net in {VDD VSS}} {set width 1.2} else {set width 0.5}
     set spine($net) [expr {$x + $width/2}]
     set spinewidth($net) $width
-    set x [expr {$x + $width + ([string match {T[0-2]?} $net] ? 2.0 : 0.6)}]
+    set x [expr {$x + $width + 0.6}]
 }
 if {$x > $column - 1.0} {error "spine field overruns the column"}
+
+# The floating plates' spines stand east of the column, between their plate switches and the
+# unit array, so that no other net's stub runs beside theirs. In this order no plate's stub or
+# track crosses another plate's spine.
+set floating {T2N T0N T1N T1P T0P T2P}
+set x [expr {$column + 5.0}]
+foreach net $floating {
+    set spine($net) [expr {$x + 0.25}]
+    set spinewidth($net) 0.5
+    set x [expr {$x + ($net == "T1N" ? 3.5 : 9.0)}]
+}
+set fieldend $x
 
 proc track {net} {
     global spine
@@ -66,11 +90,15 @@ proc track {net} {
     return $spine($base)
 }
 
-# metal2 stub from the spine of net to x at height y
+# metal2 stub from the spine of net to x at height y, either way
 proc stub {net y x} {
     global stubs
     set xs [track $net]
-    rect m2 [expr {$xs-0.19}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    if {$xs < $x} {
+        rect m2 [expr {$xs-0.19}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    } else {
+        rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$xs+0.19}] [expr {$y+0.13}]
+    }
     via2 $xs $y
     lappend stubs($net) $y
 }
@@ -241,67 +269,146 @@ proc and2 {index a b y yb} {
     mos nfet 0.84 0.15 [list $y VSS] [list $yb] VSS
 }
 
-# 2 um unit at cx cy; both plates reach down on metal4 to their tracks in the channel below,
-# whose metal3 pads keep 1.34 um from every bottom plate
-proc unit {cx cy top bottom tracks} {
-    global unitcell
-    place $unitcell $cx $cy
-    foreach net [list $top $bottom] x [list [expr {$cx-0.75}] [expr {$cx+1.67}]] start {0.6 1.0} {
-        set y [expr {$cy - 2.75 - 0.6*[lsearch -exact $tracks $net]}]
-        rect m4 [expr {$x-0.2}] $y [expr {$x+0.2}] [expr {$cy-$start}]
-        via3 $x $y
-        via2 $x $y
-        rect m3 [expr {$x-0.2}] [expr {$y-0.35}] [expr {$x+0.2}] [expr {$y+0.35}]
-        stub $net $y $x
-    }
+# Unit cells. Each unit Cu (plate A on top, its floating plate T below) stands in a U row right
+# over or under its shunt Cs (T on top, VSS below) in an S row. A metal4 line from the unit's
+# bottom plate crosses the shunt's top plate and ends on the bit's track in the channel beyond,
+# which faces only VSS plates. Magic couples wires up to 8 um apart, past any wire between, so a
+# T track near another bit's couples the steps: the T tracks stand 3 um apart and the spines of
+# different bits 9 um. Bit 0's shunt is the smallest, because its far plate has the most wiring
+# for its one unit.
+set unitside 3.0
+array set shuntside {0 5.0 1 5.2 2 5.3}
+set baseside 3.62
+set pitch [expr {max($unitside, $shuntside(0), $shuntside(1), $shuntside(2)) + 3.2}]
+
+proc halfwidth {side} { return [expr {($side + 1.86)/2.0}] }
+proc halfheight {side} { return [expr {($side + 0.4)/2.0}] }
+
+proc mimcell {side} { return [gencell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]] }
+
+# metal4 from y0 to a track at y, stacked down to metal2 there
+proc drop {net x y0 y} {
+    rect m4 [expr {$x-0.2}] [expr {min($y0,$y)}] [expr {$x+0.2}] [expr {max($y0,$y)}]
+    via3 $x $y
+    via2 $x $y
+    rect m3 [expr {$x-0.2}] [expr {$y-0.35}] [expr {$x+0.2}] [expr {$y+0.35}]
+    stub $net $y $x
 }
 
-# unit array: a dummy ring around two rows of side P and two of side N. Each side's bits are
-# symmetric about the middle column, bit 0 next to the array's centre. The pitch keeps every
-# capacitor 1.34 um from its neighbour's bottom plate.
-set unitcell [gencell sky130_fd_pr__cap_mim_m3_1 {w 2 l 2}]
-set rows {
-    {D D D D D D D D D}
-    {D S2P U2P S2P S0P S2P U2P S2P D}
-    {D U2P S1P U1P U0P U1P S1P U2P D}
-    {D U2N S1N U1N U0N U1N S1N U2N D}
-    {D S2N U2N S2N S0N S2N U2N S2N D}
-    {D D D D D D D D D}
+# Rows from the bottom: kind, side and the cell of each column. Each side's bits are symmetric
+# about the middle column, and side N mirrors side P about the array's centre. A dummy takes the
+# size of its column's shunt, so that the drops of a dummy row meet the shunts' on one via.
+set bits {D 2 1 2 0 2 1 2 D}
+set rows [list \
+    {D - {D D D D D D D D D}} \
+    [list S P $bits] \
+    [list U P $bits] \
+    [list U N $bits] \
+    [list S N $bits] \
+    {D - {D D D D D D D D D}}]
+
+# Channel below each row, tracks from the top; between a U row and its S row only the metal4
+# lines pass
+set channels {
+    {}
+    {VSS T1P T0P T2P}
+    {}
+    {AN VSS AP}
+    {}
+    {T2N T0N T1N VSS}
 }
-set row 0
-foreach cells $rows {
-    set cy [expr {7.5 + 9.0*$row}]
-    set plates {}
-    foreach cell $cells {
-        switch -regexp -matchvar part -- $cell {
-            {^D$} { lappend plates [list VSS VSS] }
-            {^U(.)(.)$} { lappend plates [list A[lindex $part 2] T[lindex $part 1][lindex $part 2]] }
-            {^S(.)(.)$} { lappend plates [list T[lindex $part 1][lindex $part 2] VSS] }
-        }
-    }
-    set tracks {}
-    foreach pair $plates {
-        foreach net $pair { if {$net ni $tracks} {lappend tracks $net} }
-    }
+set trackpitch 3.0
+
+# Row and track heights. A track's metal3 pad keeps 1.34 um from every capacitor, and so does
+# every bottom plate from the next row's capacitors.
+set y 2.0
+set index 0
+foreach row $rows channel $channels {
+    set tallest 0
     set col 0
-    foreach pair $plates {
-        unit [expr {$column + 4.0 + 5.2*$col}] $cy {*}$pair $tracks
+    foreach cell [lindex $row 2] {
+        set side [expr {[lindex $row 0] == "U" ? $unitside : $shuntside([string map {D 2} [lindex $bits $col]])}]
+        set tallest [expr {max($tallest, $side)}]
         incr col
     }
-    incr row
+    if {[llength $channel] > 0} {
+        set y [expr {$y + 1.14 + 0.35 + ([llength $channel] - 1)*$trackpitch + 1.55}]
+    } elseif {$index > 0} {
+        set y [expr {$y + 1.6}]
+    }
+    set rowy($index) [expr {$y + [halfheight $tallest]}]
+    set k 0
+    foreach net $channel {
+        set tracky($index,$k) [expr {$y - 1.55 - $k*$trackpitch}]
+        incr k
+    }
+    set y [expr {$y + 2*[halfheight $tallest]}]
+    incr index
 }
 
-# plate switches of the bits right under the array, to keep the floating plates short
-foreach bit {0 1 2} w {0.42 0.84 1.68} {
-    foreach side {P N} {
-        mos nfet $w 0.15 [list T$bit$side VLC] [list G[expr {$bit + 1}]] VSS
-        mos pfet $w 0.15 [list T$bit$side VREFP] [list K2${bit}B] VREFP
+# height of the track of net in the channel below row
+proc trackof {row net} {
+    global channels tracky
+    set k [lsearch -exact [lindex $channels $row] $net]
+    if {$k < 0} { error "no track of $net below row $row" }
+    return $tracky($row,$k)
+}
+
+set x0 [expr {$fieldend + 2.0 + [halfwidth $shuntside(2)]}]
+set ua [halfwidth $unitside]
+set index 0
+foreach row $rows {
+    lassign $row kind side cells
+    set cy $rowy($index)
+    set col 0
+    foreach cell $cells {
+        # a shunt sits under or over its unit's bottom plate contact
+        set xu [expr {$x0 + $pitch*$col}]
+        set size [expr {$kind == "U" ? $unitside : $shuntside([string map {D 2} [lindex $bits $col]])}]
+        set cx [expr {$kind == "U" ? $xu : $xu + $ua - 0.26 + [halfwidth $size] - 0.645}]
+        place [mimcell $size] $cx $cy
+        set topx [expr {$cx - [halfwidth $size] + 0.2 + $size/2.0}]
+        set stripx [expr {$cx + [halfwidth $size] - 0.26}]
+        set toph [expr {$size/2.0 - 0.195}]
+        set striph [expr {$size/2.0 + 0.14}]
+        set down [expr {$side == "P" || $index == 5}]
+        set sign [expr {$down ? -1 : 1}]
+
+        # VSS plates of dummies and shunts: the nearest VSS track below or above
+        if {$cell == "D" || $kind == "S"} {
+            if {$kind == "U"} {
+                set ty [trackof 3 VSS]
+            } elseif {$down} {
+                set ty [trackof $index VSS]
+            } else {
+                set ty [trackof [expr {$index + 1}] VSS]
+            }
+            drop VSS $stripx [expr {$cy + $sign*($striph - 0.2)}] $ty
+            if {$cell == "D"} { drop VSS $topx [expr {$cy + $sign*($toph - 0.2)}] $ty }
+        } elseif {$side == "P"} {
+            drop AP $topx [expr {$cy + $toph - 0.2}] [trackof 3 AP]
+            drop T$cell$side $stripx [expr {$cy - $striph + 0.2}] [trackof 1 T$cell$side]
+        } else {
+            drop AN $topx [expr {$cy - $toph + 0.2}] [trackof 3 AN]
+            drop T$cell$side $stripx [expr {$cy + $striph - 0.2}] [trackof 5 T$cell$side]
+        }
+        incr col
     }
+    incr index
+}
+
+# plate switches right under the array, in the order of their plates' spines, each plate on
+# the east contact
+foreach net $floating {
+    regexp {T(.)(.)} $net -> bit side
+    set w [lindex {0.42 0.84 1.68} $bit]
+    mos nfet $w 0.15 [list VLC $net] [list G[expr {$bit + 1}]] VSS
+    mos pfet $w 0.15 [list VREFP $net] [list K2${bit}B] VREFP
 }
 
 # base capacitors and their switches
-mim 6.7 AP B0P
-mim 6.7 AN B0N
+mim $baseside AP B0P
+mim $baseside AN B0N
 boost 0 P1E P1EB VLC G0
 mos nfet 1.5 0.15 {VLC B0P} {G0} VSS
 mos nfet 1.5 0.15 {VLC B0N} {G0} VSS
@@ -338,6 +445,8 @@ foreach net [lsort [array names stubs]] {
         port make [incr index]
     }
 }
+
+foreach cut $cuts { rect {*}$cut }
 
 gds write trim_array.gds
 quit -noprompt

@@ -1,7 +1,9 @@
 import pytest
 
 from bealoop.table import MeasurementError
-from bealoop.trim import CENTRE_CODE, CODES, CYCLES, figures, parse, pole, search
+import re
+
+from bealoop.trim import CENTRE_CODE, CODES, CYCLES, PERIOD, SAMPLE_IN_CYCLE, commands, deck, figures, parse, pole, search
 
 
 def decay(value, pole_value, drift=0.0):
@@ -22,8 +24,8 @@ def runs_for(poles, uncompensated=0.7):
     for code, value in poles.items():
         runs[(1, code, 1)] = decay(0.005, value, drift=1e-3)
         runs[(1, code, -1)] = decay(-0.005, value, drift=1e-3)
-        runs[(0, code, 1)] = decay(0.005, uncompensated + 0.001 * code)
-        runs[(0, code, -1)] = decay(-0.005, uncompensated + 0.001 * code)
+    runs[(0, CENTRE_CODE, 1)] = decay(0.005, uncompensated)
+    runs[(0, CENTRE_CODE, -1)] = decay(-0.005, uncompensated)
     return runs
 
 
@@ -40,6 +42,7 @@ def counted(poles):
 def test_pole_of_known_decay():
     assert pole(decay(0.005, 0.98), decay(-0.005, 0.98)) == pytest.approx(0.98, abs=1e-9)
     assert pole(decay(0.005, 1.02, 2e-3), decay(-0.005, 1.02, 2e-3)) == pytest.approx(1.02, abs=1e-9)
+
 
 
 def test_search_brackets_one_with_few_codes():
@@ -67,9 +70,9 @@ def test_search_stops_at_the_ends():
 
 
 def test_best_code_either_order():
-    below_closer = {1: 0.9985, 2: 1.005}
-    above_closer = {1: 0.995, 2: 1.0015}
-    for poles, best in ((below_closer, 1), (above_closer, 2)):
+    below_closer = {CENTRE_CODE: 0.9985, CENTRE_CODE + 1: 1.005}
+    above_closer = {CENTRE_CODE - 1: 0.995, CENTRE_CODE: 1.0015}
+    for poles, best in ((below_closer, CENTRE_CODE), (above_closer, CENTRE_CODE)):
         result = figures(parse(log_of(runs_for(poles))))
         assert result["best_code"] == best
         assert result["pole_error"] == pytest.approx(0.0015, abs=1e-6)
@@ -81,7 +84,7 @@ def test_figures_of_all_codes():
     assert result["best_code"] == 2
     assert result["pole_error"] == pytest.approx(0.002, abs=1e-6)
     assert result["pole_error_untrimmed"] == pytest.approx(abs(1 - poles[CENTRE_CODE]), abs=1e-9)
-    assert result["pole_uncompensated"] == pytest.approx(0.69 + 0.001 * CENTRE_CODE, abs=1e-9)
+    assert result["pole_uncompensated"] == pytest.approx(0.69, abs=1e-9)
     assert result["pole_step_min"] == pytest.approx(0.006, abs=1e-9)
     assert result["pole_code7"] == pytest.approx(1.032, abs=1e-9)
 
@@ -113,10 +116,29 @@ def test_missing_run_fails():
 def test_truncated_log_fails():
     text = log_of(runs_for({code: 0.99 + 0.006 * code for code in CODES}))
     with pytest.raises(MeasurementError, match="samples"):
-        parse("\n".join(text.splitlines()[:-2]))
+        parse("\n".join(text.splitlines()[:-1]))
 
 
 def test_garbled_sample_fails():
     text = log_of(runs_for({code: 0.99 + 0.006 * code for code in CODES})).replace("y=", "y=x", 1)
     with pytest.raises(MeasurementError, match="garbled"):
         parse(text)
+
+
+def test_decks_split_the_circuits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt trim_array\n.ends\n")
+    compensated = deck("header.spice", netlist)
+    uncompensated = deck("header.spice", netlist, compensated=False)
+    assert "gain_stage" in compensated and "quantizer" in compensated
+    assert "gain_stage" not in uncompensated and "quantizer" not in uncompensated
+    assert re.search(r"^XINT2 vdd 0 y1p y1n t3 t3 t3 ", uncompensated, re.M)
+    for text in (compensated, uncompensated):
+        stop = float(re.search(r"^\.tran 1n (\S+)", text, re.M)[1])
+        assert stop > (CYCLES - 1) * PERIOD + SAMPLE_IN_CYCLE
+
+
+def test_commands_echo_every_cycle():
+    text = commands(5, -1, compensated=False)
+    assert "alterparam code = 5" in text and "alterparam sign = -1" in text
+    assert len(re.findall(r"trim_sample comp=0 code=5 sign=-1 n=\d", text)) == CYCLES

@@ -16,7 +16,11 @@ still moving through the decision. A boost circuit alone, driving 100 fF through
 its input from 1.1 V to 0.77 V at turn-off.
 
 The strobe now has its own RC delay from the p2 region, 12 to 15 ns after p1 falls, and p2
-follows it by about 3.5 ns, so p2 is about 12 ns shorter. In the same ss_hot run over 4 us the
-wrong decisions fell from 14 of 42 to 1, at 2 mV from its threshold, and the bubbles from 6 to 0.
+follows it by about 3.5 ns, so p2 is about 12 ns shorter. Over the first 4 us at ss_hot, with
+the same loose error control in both runs, the decisions of comparators 3 to 5 that disagreed with
+G's output and the taps at the strobe fell from 14 of 42 to 3, and at the wake deck's error control
+to 1, at 2 mV from its threshold. The 128-code runs at +0.37 of full scale then counted no bubble
+at any of the four corners.
+
 Turning the boost circuits off in order (the capacitor's input side first) would remove the
 disturbance at its source, but it changes every drawn boost circuit.

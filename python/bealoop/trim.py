@@ -2,7 +2,8 @@
 
 Each code is simulated twice with y2 starting 10 mV apart; the difference of the two runs
 decays as pole^n whatever the DAC and y1 do, because they are the same in both runs. The pole
-rises with the code, so a bracketing search finds the best code in two or three codes.
+rises with the code, so a bracketing search finds the best code in two or three codes. The
+uncompensated circuit has a deck of its own and runs at the centre code only.
 """
 
 import argparse
@@ -18,15 +19,17 @@ from .table import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
 CODES = range(8)
-CENTRE_CODE = 2
-CYCLES = 4
+CENTRE_CODE = 3
+# The pole is the decay over the first cycle. Later cycles find y2 a few mV further from where
+# the two runs start, and their ratios follow G's gain curve by up to 5e-4.
+CYCLES = 2
 PERIOD = 195.3125e-9
 # end of p1, where y2 is held and G has settled
 SAMPLE_IN_CYCLE = 85e-9
 START = 0.010
-NOMINAL_STEP = 0.0065
+NOMINAL_STEP = 0.0063
 
-DECK = """* trim search of the compensated passive integrator
+COMMON = """* trim search of the passive integrator, {kind}
 .include {header}
 .include {netlist}
 {trim_array}
@@ -42,9 +45,6 @@ VREFN_SRC refn_src 0 {{vrefn}}
 RREFN refn_src vrefn 50
 VCM_SRC cm_src 0 {{vcm}}
 RCM cm_src vcm 50
-IREF 0 iref {{iref}}
-RIREF iref 0 10meg
-CIREF iref 0 1p
 VCLK clk_src 0 pulse(0 {{vdd}} 0 1n 1n {{tclk/2 - 1n}} {{tclk}})
 RCLK clk_src clk 50
 VPD pd 0 0
@@ -67,33 +67,35 @@ VY1P y1p_src 0 {{vcm + 0.6*0.8/7/2}}
 VY1N y1n_src 0 {{vcm - 0.6*0.8/7/2}}
 RY1P y1p_src y1p 200
 RY1N y1n_src y1n 200
-RY1PU y1p_src y1pu 200
-RY1NU y1n_src y1nu 200
 
-XBIAS vdd 0 iref pd ibota ibg ibq bias
-RBIASOTA vdd ibota 40k
 XCLK vdd 0 clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb stb clock_generator
 XLAD vdd 0 vrefp vcm pd pdb t0 t1 t2 t3 t4 t5 t6 ladder
+{circuit}
+.ic v(y2p)={{vrefp + sign*{start}/2}} v(y2n)={{vrefp - sign*{start}/2}}
 
-* compensated: Cf fed from G, whose output the comparators load
+* Gear at this tolerance with trtol 1 lands within 1e-5 of the pole at reltol 1e-5. The default
+* trtol left it 7e-4 high, and trapezoidal integration at reltol 1e-3 was 0.008 off.
+.option klu method=gear reltol=3e-4 trtol=1
+.tran 1n {stop} 0 5n
+.save v(y2p) v(y2n)
+.end
+"""
+
+# compensated: Cf fed from G, whose output the comparators load
+COMPENSATED = """IREF 0 iref {iref}
+RIREF iref 0 10meg
+CIREF iref 0 1p
+XBIAS vdd 0 iref pd ibota ibg ibq bias
+RBIASOTA vdd ibota 40k
 XINT2 vdd 0 y1p y1n gop gon t3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
 + d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2p y2n passive_integrator
 XGAIN vdd 0 y2p y2n gop gon t3 ibg pd pdb gain_stage
 XQ vdd 0 gop gon t0 t1 t2 t3 t4 t5 t6 stb ibq pd q0 q1 q2 q3 q4 q5 q6 quantizer
+"""
 
-* uncompensated: Cf's G-side inputs on the ladder centre
-XINT2U vdd 0 y1pu y1nu t3 t3 t3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
-+ d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2pu y2nu passive_integrator
-
-.ic v(y2p)={{vrefp + sign*{start}/2}} v(y2n)={{vrefp - sign*{start}/2}}
-.ic v(y2pu)={{vrefp + sign*{start}/2}} v(y2nu)={{vrefp - sign*{start}/2}}
-
-* Gear at this tolerance lands within 1e-4 of the pole at reltol 1e-5, where trapezoidal
-* integration at reltol 1e-3 was 0.008 off.
-.option klu method=gear reltol=3e-4
-.tran 1n {stop} 0 5n
-.save v(y2p) v(y2n) v(y2pu) v(y2nu)
-.end
+# uncompensated: Cf's G-side inputs on the ladder centre
+UNCOMPENSATED = """XINT2 vdd 0 y1p y1n t3 t3 t3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
++ d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2p y2n passive_integrator
 """
 
 RUN = """alterparam code = {code}
@@ -101,7 +103,6 @@ alterparam sign = {sign}
 reset
 run
 let y2d = v(y2p) - v(y2n)
-let y2du = v(y2pu) - v(y2nu)
 {measures}
 echo {marker}
 """
@@ -112,21 +113,23 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
                      r"no such command|^Undefined parameter|Unable to open input file|failed!|doAnalyses")
 
 
-def deck(header, netlist):
+def deck(header, netlist, compensated=True):
     stop = (CYCLES - 1) * PERIOD + SAMPLE_IN_CYCLE + 5e-9
     trim_array = "" if ".subckt trim_array" in Path(netlist).read_text().lower() else f".include {ROOT / 'spice' / 'trim_array.spice'}"
-    return DECK.format(header=header, netlist=netlist, trim_array=trim_array,
-                       period=PERIOD, centre=CENTRE_CODE, start=START, stop=f"{stop:.6e}")
+    circuit = COMPENSATED if compensated else UNCOMPENSATED
+    return COMMON.format(header=header, netlist=netlist, trim_array=trim_array, circuit=circuit,
+                         kind="compensated" if compensated else "uncompensated",
+                         period=PERIOD, centre=CENTRE_CODE, start=START, stop=f"{stop:.6e}")
 
 
-def commands(code, sign):
-    """Control lines that run one code with one start sign and echo y2 of both circuits."""
+def commands(code, sign, compensated=True):
+    """Control lines that run one code with one start sign and echo y2 at each cycle."""
     lines = []
-    for compensated, vector in ((1, "y2d"), (0, "y2du")):
-        for n in range(CYCLES):
-            name = f"y{compensated}n{n}"
-            lines.append(f"meas tran {name} find {vector} at={n * PERIOD + SAMPLE_IN_CYCLE:.6e}")
-            lines.append(f"echo \"trim_sample comp={compensated} code={code} sign={sign} n={n} y=$&{name}\"")
+    flag = int(compensated)
+    for n in range(CYCLES):
+        name = f"y{flag}n{n}"
+        lines.append(f"meas tran {name} find y2d at={n * PERIOD + SAMPLE_IN_CYCLE:.6e}")
+        lines.append(f"echo \"trim_sample comp={flag} code={code} sign={sign} n={n} y=$&{name}\"")
     return RUN.format(code=code, sign=sign, measures="\n".join(lines), marker=MARKER)
 
 
@@ -237,9 +240,11 @@ class Simulator:
         self.log = log
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck_name], cwd=folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        # ngspice sets up each run with two threads unless told otherwise
+        self.process.stdin.write("set num_threads=1\n")
 
-    def run(self, code, sign):
-        self.process.stdin.write(commands(code, sign))
+    def run(self, code, sign, compensated=True):
+        self.process.stdin.write(commands(code, sign, compensated))
         self.process.stdin.flush()
         lines = []
         for line in self.process.stdout:
@@ -266,6 +271,23 @@ class Simulator:
         return self.process.wait(timeout=60)
 
 
+def session(folder, name, text, work):
+    """work(simulator) in one ngspice session on a deck written as folder/name.sp."""
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    with log_path.open("w") as log:
+        simulator = Simulator(folder, f"{name}.sp", log)
+        try:
+            result = work(simulator)
+        except MeasurementError as error:
+            raise MeasurementError(f"{error}; see {log_path}") from None
+        finally:
+            status = simulator.close()
+    if status != 0:
+        raise MeasurementError(f"ngspice exited {status}; see {log_path}")
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim search of the compensated passive integrator.")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -277,26 +299,27 @@ def main(argv=None):
         print("trim: give --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)", file=sys.stderr)
         return 2
     folder = Path(arguments.dir)
-    (folder / "trim.sp").write_text(deck(Path(arguments.header).resolve(), Path(arguments.netlist).resolve()))
-    log_path = folder / "trim.log"
+    header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
     text = []
-    with log_path.open("w") as log:
-        simulator = Simulator(folder, "trim.sp", log)
-        try:
-            def pole_at(code):
-                for sign in (1, -1):
-                    text.append(simulator.run(code, sign))
-                return pole_of(parse("".join(text)), 1, code)
 
-            poles = search(pole_at, every=arguments.all_codes)
-            result = figures(parse("".join(text)), poles)
-        except MeasurementError as error:
-            print(f"trim: {error}; see {log_path}", file=sys.stderr)
-            return 1
-        finally:
-            code = simulator.close()
-    if code != 0:
-        print(f"trim: ngspice exited {code}; see {log_path}", file=sys.stderr)
+    def compensated(simulator):
+        def pole_at(code):
+            for sign in (1, -1):
+                text.append(simulator.run(code, sign))
+            return pole_of(parse("".join(text)), 1, code)
+
+        return search(pole_at, every=arguments.all_codes)
+
+    def uncompensated(simulator):
+        for sign in (1, -1):
+            text.append(simulator.run(CENTRE_CODE, sign, compensated=False))
+
+    try:
+        poles = session(folder, "trim", deck(header, netlist), compensated)
+        session(folder, "trim_uncompensated", deck(header, netlist, compensated=False), uncompensated)
+        result = figures(parse("".join(text)), poles)
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
