@@ -112,9 +112,11 @@ a block's own configuration.
      - A deselected trim unit floats and keeps part of its weight, so the pole steps were 0.0036 to
        0.0068 and ss_hot already needed code 7. Extraction removes the wire estimate on plate A.
      - breaks the pole row at ss_hot, extracted
-     - Every trim unit is a 2 um MIM cell with a matched shunt to VSS on its far plate, and the
-       units of a bit share plate switches scaled with its weight. The base capacitor is sized for
-       the drawn plate load. Best code 1 to 6 at every corner and every mismatch sample is a row.
+     - Every trim unit is a 20 fF MIM cell standing over a shunt to VSS on its far plate (53 to
+       59 fF), and the units of a bit share plate switches scaled with its weight. The far-plate
+       tracks face only VSS. The base capacitor (28 fF) puts tt between codes 2 and 3. Extracted,
+       the steps are 0.0058 to 0.0067 and the best codes 3 (tt), 4 (ss_cold), 6 (ss_hot), 3 (ff_hot)
+       and 2 to 3 over 8 samples at tt. Best code 1 to 6 everywhere is a row.
      - ``trim`` at every corner and 8 samples on the extracted integrator, rows ``pole_trimmed``,
        ``pole_trimmed_mismatch``, ``trim_best_code``, ``trim_best_code_mismatch``
    * - 13
@@ -152,14 +154,18 @@ a block's own configuration.
    * - R1
      - The mean code moved with Newton's tolerance (-1.51 % at reltol 1e-3, +0.054 % at 1e-4).
      - breaks the mean-code row
-     - The wake deck runs at reltol 1e-4 with trapezoidal integration damped by xmu 0.4 and
-       trtol 3. The comparison with ten times tighter tolerance is in the numerics note.
+     - The wake deck runs at reltol 2e-4 and chgtol 3e-14 with trapezoidal integration damped by
+       xmu 0.4. Against reltol 2e-5, m* moved by 0.000 % at tt and 0.002 % at ff_hot (extracted
+       core). Ten settings are compared in the note on the whole-circuit run's error control.
      - ``make wake-numerics`` at tt and ff_hot, m* within 0.1 % of full scale
    * - R2
      - A 128-code run took 13.5 to 21 CPU-minutes against 10, and CI's simulations 163.5
        CPU-minutes against 150.
      - CI would pass its time limit on two cores
-     - See the README for the time of one run and of CI. The rest is open in ``signoff/pending``.
+     - The trim search runs one compensated deck per code in two or three codes and the
+       uncompensated deck once (82 to 154 CPU-seconds a corner became 68 to 99). The comparator
+       threshold ramp is half as long. A 128-code run still takes 20 to 24 CPU-minutes, which is
+       open in ``signoff/pending``; the README gives the time of one run and of CI.
      - CPU minutes printed by ``.ci/run``
    * - R3
      - 46 boost circuits held 460 of 1,436 transistors.
