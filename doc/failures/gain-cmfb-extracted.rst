@@ -1,5 +1,5 @@
 Gain stage CMFB phase margin on the extracted layout
-===================================================
+====================================================
 
 The first extracted layout of G gave a common-mode loop phase margin of 40.5 degrees at tt and
 37.0 degrees at ff_hot in gain_loop, against 51.5 and 48.9 on the schematic and a limit of 45.

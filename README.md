@@ -31,12 +31,37 @@ capacitance-only extraction. The other blocks are schematics with estimated wire
 figures come from ngspice 45 with the kit's models; the SystemVerilog model does not exist yet.
 The rows still open are listed in `signoff/pending`.
 
-Unless a line says otherwise, the figures below come from `signoff run signoff/bealoop.toml` in
+"Extracted core" below means the OTA, G and the passive integrator from their extracted layouts and
+every other block from its schematic. signoff's own table calls every figure "on the schematic";
+the runs' netlists hold the extracted subcircuits. Unless a line says otherwise, the figures below
+come from `signoff run signoff/bealoop.toml` in
 the CI run of `.ci/run` on a clean clone. "Worst" is the worst corner or sample of the row.
 
 | Row | Worst | Limit | Where | Bench | Source |
 |---|---|---|---|---|---|
-CI_TABLE
+| PD release to VALID | 1.562 us | at most 2 us | ss_cold | wake, whole circuit | extracted core |
+| Mean of 128 codes at +0.37 FS, earliest release | 0.054 % | at most 1 % | every corner | wake, whole circuit | extracted core |
+| Mean of 128 codes at -0.6 and +0.6 FS, earliest release | 0.18 % | at most 1 % | tt, -0.6 | wake, whole circuit | extracted core |
+| Thermometer bubbles in the 128 codes | 0 | 0 | every run | wake, whole circuit | extracted core |
+| Power while converting | 1.27 mW | at most 2.5 mW | tt | wake, whole circuit | extracted core |
+| Supply current under PD, CLK running | 1.35 uA | at most 10 uA | ff_hot | pd, whole circuit | extracted core |
+| Pole distance from z = 1, best of 8 codes | 0.0026 | at most 0.005 | ss_hot | trim | extracted integrator and G |
+| Same, every mismatch sample | 0.0027 | at most 0.005 | tt, sample 4 of 8 | trim | extracted integrator and G |
+| Best trim code | 3 to 6 (2 to 3 over 8 samples) | 1 to 6 | ss_hot | trim | extracted integrator and G |
+| Pole distance at the design-centre code 3 | 0.0159 | reported | ss_hot | trim | extracted integrator and G |
+| Pole with Cf fed from the ladder centre | 0.658 to 0.659 | 0.6 to 0.75 | every corner | trim | extracted integrator and G |
+| OTA phase margin, worse phase | 69.9 deg | at least 55 deg | tt | ota_loop | extracted OTA |
+| OTA common-mode loop phase margin | 89.2 deg | at least 45 deg | ss_hot | ota_loop | extracted OTA |
+| OTA settling to 0.1 % (stretch) | 45.0 ns | at most 70 ns | ss_cold | ota_settle | extracted OTA |
+| OTA offset, 3 sigma of 10 samples | 1.99 mV | at most 4 mV | ss_cold | ota_offset | extracted OTA |
+| G gain | 8.94 (8.94 to 9.55) | 8.742 to 9.858 | ss_hot | gain_loop | extracted G |
+| G common-mode loop phase margin | 49.4 deg | at least 45 deg | ff_hot | gain_loop | extracted G |
+| G bias start-up after PD falls | 598 ns | at most 780 ns | ss_cold | gain_startup | extracted G |
+| Comparator threshold error, 100 mV common-mode gap | 7.5 mV | at most 22.9 mV | ff_hot | comparator_threshold | schematic |
+| Bootstrap switch on-resistance at 0.9 / 1.3 V | 695 / 743 ohm | at most 2000 ohm | ss_cold | switches | schematic |
+| Plain PMOS at 1.3 V / NMOS at 0.5 V | 2524 / 1051 ohm | at most 4000 ohm | ss_cold | switches | schematic |
+| Saturation margin of the OTA / G | 126 / 338 mV | at least 50 mV | ss_cold | headroom_ota, headroom_gain | extracted OTA and G |
+| Model SNDR, model agreement | not measured | at least 70 dB, at most 0.5 % | | the model is not built yet | |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
 (1.98 V, 125 C), with slow resistors and capacitors at ss and fast ones at ff. The crossings of
@@ -76,7 +101,11 @@ Longer records are make targets: `make wake-numerics` (m* against ten times tigh
 `make crossings` (block benches at the crossings) and `make trim` (the trim search at tt).
 
 The wake deck simulates the whole macro for 26.95 us (about 1,300 transistors, with the drawn
-blocks' fingers as separate devices). CPU_TEXT
+blocks' fingers as separate devices). In the CI run above each 128-code run took 1681 to 1979
+CPU-seconds (28 to 33 minutes), with many runs sharing eight cores, and 1208 to 1428 CPU-seconds
+when six ran together. That is two to three times the 10 CPU-minutes it should take, and the whole
+of `.ci/run` took 226.6 CPU-minutes (2411 s of wall time) against its budget of 150. Both are open in `signoff/pending`,
+and the settings tried are in `doc/failures/wake-error-control.rst`.
 
 ## Ports
 
