@@ -67,13 +67,29 @@ CLV valid 0 20f
 
 * The mean code is a sum of integrated charge, so the Newton tolerance is tighter than the default.
 * At chgtol 1e-13 the kit's flops miscounted at ff_hot; xmu 0.4 damps trapezoidal ringing on them.
-.option reltol=2e-4 klu vntol=1e-5 abstol=1e-10 chgtol=3e-14 xmu=0.4
+* Bypass skips the evaluation of a device whose terminal voltages moved less than the tolerances.
+.option reltol=2e-4 klu bypass=1 vntol=1e-5 abstol=1e-10 chgtol=3e-14 xmu=0.4
 .tran 0.5n 26.95u 0 10n
 .control
 set num_threads=1
 save v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
+* the 128-code run, from the release set by pd_phase_ns
 run
 rusage totiter traniter tranpoints trantime
 wrdata wake.dat v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
+* The short run on the same circuit, which spares a second parse of the netlist: PD falls 1 ns
+* after the CLK edge at tclk + 0.5 ns (the latest release), and the run stops at VALID. The
+* rusage figures of one circuit add up over its runs, so the second line is the sum of both.
+let vpd_high = v(vdd)[0]
+let release = 195.3125e-9 + 0.5e-9 + 1e-9
+let pd_start = release - 0.5e-9
+let pd_end = release + 0.5e-9
+let release_ns = release * 1e9
+alter @vpd[pwl] = [ 0 $&vpd_high $&pd_start $&vpd_high $&pd_end 0 ]
+alter vpar2 dc = $&release_ns
+stop when v(valid) > 1.4
+tran 0.5n 3u 0 10n
+rusage totiter traniter tranpoints trantime
+wrdata short.dat v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
 .endc
 .end

@@ -7,7 +7,8 @@ from pathlib import Path
 
 CLOCK = re.compile(r"(\d+)m([\d.]+)s")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.MULTILINE)
-# a deck that ends in its own control section reports only what its rusage line asks for
+# A deck that ends in its own control section reports only what its rusage line asks for. ngspice
+# adds a circuit's figures up over the runs made on it, so the last report of a log holds them all.
 TRANSIENT = re.compile(r"^Transient analysis time = ([\d.eE+-]+)", re.MULTILINE)
 
 
@@ -20,7 +21,10 @@ def from_times(line):
 
 
 def log_minutes(folder):
-    """{log path relative to folder: minutes} of every ngspice log, from the last analysis time it reports."""
+    """{log path relative to folder: minutes} of every ngspice log, from the last analysis time it reports.
+
+    ngspice's figures are sums over the runs of one circuit, so the last report counts every run.
+    """
     minutes = {}
     for path in sorted(Path(folder).rglob("*.log")):
         text = path.read_text(errors="replace")
@@ -28,7 +32,7 @@ def log_minutes(folder):
         if times:
             minutes[path.relative_to(folder)] = float(times[-1]) / 60
         elif TRANSIENT.search(text):
-            minutes[path.relative_to(folder)] = sum(float(value) for value in TRANSIENT.findall(text)) / 60
+            minutes[path.relative_to(folder)] = float(TRANSIENT.findall(text)[-1]) / 60
     if not minutes:
         raise ValueError(f"no ngspice log with an analysis time under {folder}")
     return minutes

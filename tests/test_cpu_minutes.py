@@ -25,7 +25,8 @@ def test_logs_take_the_analysis_time_not_the_elapsed_time(tmp_path):
         "Total analysis time (seconds) = 120\nTotal elapsed time (seconds) = 900\n")
     (tmp_path / "long.log").write_text("Total analysis time (seconds) = 60.0\n")
     (tmp_path / "other.log").write_text("no simulator here\n")
-    (tmp_path / "wake.log").write_text("Transient analysis time = 30\nTransient analysis time = 30\n")
+    # two runs on one circuit: ngspice's second report is the sum of both
+    (tmp_path / "wake.log").write_text("Transient analysis time = 20\nTransient analysis time = 60\n")
     assert from_logs(tmp_path) == pytest.approx(4.0)
 
 

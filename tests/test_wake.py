@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bealoop.table import MeasurementError, read_wrdata
-from bealoop.wake import COLUMNS, DECK, deck, measure, measure_short
+from bealoop.wake import COLUMNS, DECK, analysis_seconds, deck, measure, measure_short
 
 PERIOD = 195.3125e-9
 VDD = 1.8
@@ -154,21 +154,35 @@ def test_truncated_line_fails(tmp_path):
         read_wrdata(path, COLUMNS)
 
 
-def test_deck_for_the_short_run():
-    text = deck(DECK.read_text(), "/h/header.spice", "/h/cells.spice", 0.6, 1, short=True, reltol=1e-5)
-    assert ".param vin_fs=0.6 pd_phase_ns=1\n" in text
-    assert "stop when v(valid) > 1.4\nrun\n" in text
-    assert "wrdata short.dat" in text
-    assert "reltol=1e-05" in text and "reltol=1e-4" not in text
+def test_deck_runs_both_releases_on_one_circuit():
+    text = deck(DECK.read_text(), "/h/header.spice", "/h/cells.spice", 0.6, -1, reltol=1e-5)
+    assert ".param vin_fs=0.6 pd_phase_ns=-1\n" in text
+    assert "reltol=1e-05" in text and "reltol=2e-4" not in text
     assert ".include /h/header.spice" in text and ".lib" not in text
     assert ".param vdd=" not in text
-
-
-def test_deck_for_the_long_run():
-    text = deck(DECK.read_text(), "/h/header.spice", "/h/cells.spice", -0.6, -1)
-    assert ".param vin_fs=-0.6 pd_phase_ns=-1\n" in text
-    assert "stop when" not in text and "wrdata wake.dat" in text
     assert text.count(".include ") == 2 + 3
+    # the 128-code run first, then the short run that stops at VALID
+    long_run, short_run = text.index("wrdata wake.dat"), text.index("wrdata short.dat")
+    stop = text.index("stop when v(valid) > 1.4")
+    assert long_run < stop < short_run
+    assert text.count("\nrusage ") == 2
+
+
+def test_analysis_seconds_split_the_sum():
+    log = "Transient analysis time = 600.5\nTransient iterations = 9\nTransient analysis time = 680.5\n"
+    assert analysis_seconds(log) == pytest.approx((600.5, 80.0))
+
+
+def test_analysis_seconds_that_fall_fail():
+    with pytest.raises(MeasurementError, match="not the sum"):
+        analysis_seconds("Transient analysis time = 80\nTransient analysis time = 60\n")
+
+
+def test_analysis_seconds_missing_or_garbled_fail():
+    with pytest.raises(MeasurementError, match="expected two"):
+        analysis_seconds("Transient analysis time = 600\n")
+    with pytest.raises(MeasurementError, match="expected two"):
+        analysis_seconds("Transient analysis time = 600\nTransient analysis time = six\n")
 
 
 def test_deck_without_its_parameter_line_fails():

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,11 +29,10 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "wake.sp"
 # levels above or inside the listed cells, which the netlist of the configuration leaves out
 OWN_LEVELS = ("bealoop", "active_integrator", "trim_array")
-LATEST = 1.0
+# The deck's 128-code run takes its release from pd_phase_ns; its short run, on the same circuit,
+# releases PD 1 ns after the edge (the latest release) and stops once VALID passes 1.4 V, above half
+# VDD at every corner and below the lowest supply.
 EARLIEST = -1.0
-# VALID is read at half VDD; 1.4 V is above that at every corner and below the lowest supply.
-VALID_STOP = 1.4
-SHORT_STOP = 3e-6
 
 
 def valid_time(columns):
@@ -106,8 +106,8 @@ def measure(columns, window=WINDOW):
     }
 
 
-def deck(text, header, netlist, vin_fs, pd_phase_ns, short=False, reltol=None):
-    """The wake deck with the configuration's models and cells, set for one run."""
+def deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=None):
+    """The wake deck with the configuration's models and cells, set for one release and input."""
     lines = []
     for line in text.splitlines():
         if line.startswith(".lib "):
@@ -120,10 +120,6 @@ def deck(text, header, netlist, vin_fs, pd_phase_ns, short=False, reltol=None):
             lines.append(line)
     text = "\n".join(lines) + "\n"
     replacements = [(r"^\.param vin_fs=\S+ pd_phase_ns=\S+$", f".param vin_fs={vin_fs:g} pd_phase_ns={pd_phase_ns:g}")]
-    if short:
-        replacements += [(r"^\.tran (\S+) \S+ ", rf".tran \g<1> {SHORT_STOP:g} "),
-                         (r"^run$", f"stop when v(valid) > {VALID_STOP}\nrun"),
-                         (r"^wrdata wake\.dat", "wrdata short.dat")]
     if reltol is not None:
         replacements.append((r"reltol=\S+", f"reltol={reltol:g}"))
     for pattern, replacement in replacements:
@@ -133,26 +129,40 @@ def deck(text, header, netlist, vin_fs, pd_phase_ns, short=False, reltol=None):
     return text
 
 
+def analysis_seconds(log):
+    """CPU seconds of the 128-code run and of the short run, from the two rusage reports of the log.
+
+    ngspice adds a circuit's figures up over its runs, so the second report holds both runs.
+    """
+    seconds = [float(value) for value in re.findall(r"^Transient analysis time = ([0-9.eE+-]+)", log, re.MULTILINE)]
+    if len(seconds) != 2:
+        raise MeasurementError(f"the log reports {len(seconds)} transient analysis times, expected two (long, then both)")
+    if seconds[1] < seconds[0]:
+        raise MeasurementError("the second transient analysis time is below the first, so it is not the sum of both runs")
+    return seconds[0], seconds[1] - seconds[0]
+
+
 def simulate(folder, name, text):
-    """Run one deck in folder; its log, and the CPU seconds that ngspice reports."""
+    """Run one deck in folder; its log, and the CPU seconds of the ngspice process."""
     path = folder / f"{name}.sp"
     path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise MeasurementError(f"ngspice exited {done.returncode} on {name}.sp; see {folder / (name + '.log')}")
-    seconds = re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)
-    return float(seconds[-1]) if seconds else float("nan")
+    process = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log, process
 
 
 def run(folder, header, netlist, vin_fs, pd_phase_ns, reltol=None):
-    text = DECK.read_text()
-    cpu_short = simulate(folder, "short", deck(text, header, netlist, vin_fs, LATEST, short=True, reltol=reltol))
+    log, process = simulate(folder, "wake", deck(DECK.read_text(), header, netlist, vin_fs, pd_phase_ns, reltol=reltol))
+    cpu_long, cpu_short = analysis_seconds(log)
     figures = measure_short(read_wrdata(folder / "short.dat", COLUMNS))
-    cpu_long = simulate(folder, "long", deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=reltol))
     figures |= measure(read_wrdata(folder / "wake.dat", COLUMNS))
-    figures |= {"cpu_s_short": cpu_short, "cpu_s_long": cpu_long}
+    figures |= {"cpu_s_long": cpu_long, "cpu_s_short": cpu_short, "cpu_s_process": process}
     return figures
 
 
