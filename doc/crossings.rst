@@ -32,10 +32,17 @@ Trim runs with ``--samples 0``. The whole target then calls::
         --benches ota_loop gain_loop ota_settle pd gain_startup switches headroom_ota headroom_gain \
         comparator_threshold ota_offset trim --without-samples trim --output build/crossings/table.rst
 
-which reads the ``name = value`` lines of each run's log (``run.log`` of a deck, ``command.log`` of
-a command bench), takes the limits from the rows of the main configuration and its locked limits,
-and prints the table below. A figure that is missing or not a number is a failure, and the target
-ends with an error when any row fails. ``CROSSINGS_OUT`` moves the output folder.
+which collates what signoff sim wrote for each bench and judges nothing itself. The values come
+from the bench's ``spec/values.csv`` and each row's limit and status from its ``spec/table.md``.
+The first names a row by its name and the second by its ``about`` text, and the rows of the
+configuration pair the two. A corner's cell holds every value that signoff gave there, to four significant
+digits, so the offset row shows the mean minus and plus 3 sigma. The result is signoff's own status
+without the words "on the schematic", which signoff adds whenever a bench holds a block that has no
+layout, as every bench here does. The target ends with an error when a row is missed or not
+measured, when a corner has no value, or when a bench folder or either file is missing or cannot be
+read. ``CROSSINGS_OUT`` moves the output folder. The table under Results was made by an earlier
+version, which read the run logs and judged the figures itself, and so it says pass and fail where
+signoff says met and missed.
 
 Two parts are left out. The wake bench is not run, because its 128-code run takes 15 to 30
 CPU-minutes a corner. The trim rows with 8 mismatch samples are listed as not run, because they
@@ -50,9 +57,8 @@ Limits
 
 Each row's limit is applied at every crossing, also where the row itself names fewer corners: the
 switch and headroom rows (ss_cold only), the comparator threshold (hot corners), the power-down
-current (ff_hot) and the OTA settling, which is a stretch row at the slow corners. A lone maximum is
-met by the figure's magnitude. The offset row is the mean plus or minus 3 sigma of its 10 samples,
-and the table shows the worse end.
+current (ff_hot) and the OTA settling, which is a stretch row at the slow corners. The offset row
+is the mean plus or minus 3 sigma of its 10 samples, and the table shows both ends.
 
 Netlists
 --------
