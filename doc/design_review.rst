@@ -155,8 +155,9 @@ a block's own configuration.
      - The mean code moved with Newton's tolerance (-1.51 % at reltol 1e-3, +0.054 % at 1e-4).
      - breaks the mean-code row
      - The wake deck runs at reltol 2e-4 and chgtol 3e-14 with trapezoidal integration damped by
-       xmu 0.4. Against reltol 2e-5, m* moved by 0.000 % at tt and 0.002 % at ff_hot (extracted
-       core). Ten settings are compared in the note on the whole-circuit run's error control.
+       xmu 0.4, and with device bypass. Against reltol 2e-5, m* moved by 0.013 % at tt and
+       0.001 % at ff_hot (extracted core, trim code 3). The settings tried are compared in the
+       note on the whole-circuit run's error control.
      - ``make wake-numerics`` at tt and ff_hot, m* within 0.1 % of full scale
    * - R2
      - A 128-code run took 13.5 to 21 CPU-minutes against 10, and CI's simulations 163.5
@@ -164,8 +165,11 @@ a block's own configuration.
      - CI would pass its time limit on two cores
      - The trim search runs one compensated deck per code in two or three codes and the
        uncompensated deck once (82 to 154 CPU-seconds a corner became 68 to 99). The comparator
-       threshold ramp is half as long. A 128-code run still takes 20 to 24 CPU-minutes, which is
-       open in ``signoff/pending``; the README gives the time of one run and of CI.
+       threshold ramp is half as long. The wake deck bypasses devices that did not move, a third
+       less CPU time, and makes its short run on the circuit of the 128-code run, which saves a
+       netlist expansion of about 40 s. A 128-code run still takes about 17 CPU-minutes on a
+       quiet machine and up to 30 on a busy one, which is open in ``signoff/pending`` after three
+       recorded attempts; the README gives the time of one run and of CI.
      - CPU minutes printed by ``.ci/run``
    * - R3
      - 46 boost circuits held 460 of 1,436 transistors.

@@ -52,3 +52,53 @@ equal (0.37054). At ff_hot they differed by 0.22 % (0.37054 at the deck's tolera
 tight one), and the window term took that up, as expected of a chaotic loop. The tight run at tt outlasted the bench's 40 minutes under signoff, so it
 was finished by hand from the same deck, and ``make wake-numerics`` now runs through
 ``benches/numerics/numerics.toml``, which triples the time-outs.
+
+Device bypass and one circuit for both runs
+-------------------------------------------
+
+ngspice evaluates every device at every Newton iteration unless ``bypass`` is set, and most of
+the macro's 1,375 transistors sit still between the phase edges. With ``bypass=1`` a 5 us run from
+the earliest release at tt took the same iterations and time points (58,038 against 58,214) and
+224 instead of 332 transient CPU-seconds. A whole 128-code run at tt took 1,019 CPU-seconds
+against 1,522 without bypass, both run side by side. Over the first 22 codes y1 differed by at
+most 1.5 mV between the two.
+
+The short run used to be an ngspice process of its own, and each process spends about 40 s
+expanding the kit's transistor subcircuits (1,375 instances, about 300,000 lines) before its first
+time point. The deck now runs the 128-code run and then the short run on the same circuit, with
+PD moved by ``alter``, which saves one expansion for each of the six runs.
+
+``make wake-numerics`` on the extracted core at trim code 3, with bypass:
+
+=======  ============  ============  ==========  =============================
+Corner   m*, deck      m*, tight     Difference  CPU-seconds, deck and tight
+=======  ============  ============  ==========  =============================
+tt       0.37039       0.37026       0.013 %     1822 and 3487
+ff_hot   0.37007       0.37006       0.001 %     1708 and 3039
+=======  ============  ============  ==========  =============================
+
+The mean codes were 0.37054 in all four runs, and no run had a bubble. The CPU-seconds of this
+table come from four runs sharing the machine with other work, and show how much the host moves
+them: the same deck took 981 transient CPU-seconds at tt an hour earlier.
+
+We also tried, with bypass, to loosen the error control once more on 2.5 us runs (iterations
+against 28,602 at the deck's settings):
+
+=====================================  ==========  ==================================
+Setting                                iterations  sequencer at ff_hot
+=====================================  ==========  ==================================
+trtol 12                               24,251      VALID never rose
+trtol 20                               21,610      VALID never rose
+reltol 3e-4                            25,390      VALID at 0.98 us, miscounted
+Gear instead of damped trapezoidal     36,787      right, but more iterations
+Gear at chgtol 1e-13                   20,690      VALID at 0.98 us, miscounted
+=====================================  ==========  ==================================
+
+In the trtol 20 run the counter's low bit rose at a rising CLK edge and fell again at the falling
+edge, when the master latch opens and the slave latch closes. The kit's cell netlists carry no
+junction areas, so those internal nodes are very fast, and a longer step across the falling edge
+lets the master's new value through the slave. A delay gate in front of each D input changed
+nothing, since D is settled long before that edge. The kit's flops therefore hold the deck at its
+present settings. A 128-code run takes about 1,000 CPU-seconds on a quiet machine and up to about
+1,800 on a busy one, against 10 CPU-minutes, and stays open in ``signoff/pending`` after this third
+attempt.
