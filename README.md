@@ -41,12 +41,12 @@ the CI run of `.ci/run` on a clean clone. "Worst" is the worst corner or sample 
 |---|---|---|---|---|---|
 | PD release to VALID | 1.562 us | at most 2 us | ss_cold | wake, whole circuit | extracted core |
 | Mean of 128 codes at +0.37 FS, earliest release | 0.054 % | at most 1 % | every corner | wake, whole circuit | extracted core |
-| Mean of 128 codes at -0.6 and +0.6 FS, earliest release | 0.18 % | at most 1 % | tt, -0.6 | wake, whole circuit | extracted core |
+| Mean of 128 codes at -0.6 and +0.6 FS, earliest release | 0.045 % | at most 1 % | tt, -0.6 and +0.6 | wake, whole circuit | extracted core |
 | Thermometer bubbles in the 128 codes | 0 | 0 | every run | wake, whole circuit | extracted core |
 | Power while converting | 1.27 mW | at most 2.5 mW | tt | wake, whole circuit | extracted core |
 | Supply current under PD, CLK running | 1.35 uA | at most 10 uA | ff_hot | pd, whole circuit | extracted core |
 | Pole distance from z = 1, best of 8 codes | 0.0026 | at most 0.005 | ss_hot | trim | extracted integrator and G |
-| Same, every mismatch sample | 0.0027 | at most 0.005 | tt, sample 4 of 8 | trim | extracted integrator and G |
+| Same, every mismatch sample | 0.0028 | at most 0.005 | tt, sample 4 of 8 | trim | extracted integrator and G |
 | Best trim code | 3 to 6 (2 to 3 over 8 samples) | 1 to 6 | ss_hot | trim | extracted integrator and G |
 | Pole distance at the design-centre code 3 | 0.0159 | reported | ss_hot | trim | extracted integrator and G |
 | Pole with Cf fed from the ladder centre | 0.658 to 0.659 | 0.6 to 0.75 | every corner | trim | extracted integrator and G |
@@ -100,12 +100,14 @@ and the layouts first. `bash .ci/run` is the whole check: it builds from source,
 Longer records are make targets: `make wake-numerics` (m* against ten times tighter tolerance),
 `make crossings` (block benches at the crossings) and `make trim` (the trim search at tt).
 
-The wake deck simulates the whole macro for 26.95 us (about 1,300 transistors, with the drawn
-blocks' fingers as separate devices). In the CI run above each 128-code run took 1681 to 1979
-CPU-seconds (28 to 33 minutes), with many runs sharing eight cores, and 1208 to 1428 CPU-seconds
-when six ran together. That is two to three times the 10 CPU-minutes it should take, and the whole
-of `.ci/run` took 226.6 CPU-minutes (2411 s of wall time) against its budget of 150. Both are open in `signoff/pending`,
-and the settings tried are in `doc/failures/wake-error-control.rst`.
+The wake deck simulates the whole macro for 26.95 us (1,375 transistors, with the drawn blocks'
+fingers as separate devices), then makes the short run on the same circuit. In the CI run above a
+128-code run took 1571 to 1766 CPU-seconds (26 to 29 minutes) and its short run 64 to 91, with six
+runs sharing eight cores. Alone on a quiet machine the 128-code run at tt took 1019 CPU-seconds,
+and the same deck took 981 to 1822 depending on how busy the host was. That is still above the 10
+CPU-minutes it should take, and the whole of `.ci/run` took 214.5 CPU-minutes (2322 s of wall time)
+against its budget of 150. Both are open in `signoff/pending`, and the settings tried are in
+`doc/failures/wake-error-control.rst`.
 
 ## Ports
 
