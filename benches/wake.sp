@@ -72,11 +72,13 @@ CLV valid 0 20f
 .tran 0.5n 26.95u 0 10n
 .control
 set num_threads=1
-save v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
+* in the order of the measurement's columns
+set vectors = ( v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src) )
+save $vectors
 * the 128-code run, from the release set by pd_phase_ns
 run
 rusage totiter traniter tranpoints trantime
-wrdata wake.dat v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
+wrdata wake.dat $vectors
 * The short run on the same circuit, which spares a second parse of the netlist: PD falls 1 ns
 * after the CLK edge at tclk + 0.5 ns (the latest release), and the run stops at VALID. The
 * rusage figures of one circuit add up over its runs, so the second line is the sum of both.
@@ -90,6 +92,6 @@ alter vpar2 dc = $&release_ns
 stop when v(valid) > 1.4
 tran 0.5n 3u 0 10n
 rusage totiter traniter tranpoints trantime
-wrdata short.dat v(clk) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(par_vin) v(par_tpd) v(xdut.y1p) v(xdut.y1n) vdd#branch vrefp_src#branch vrefn_src#branch vcm_src#branch v(vdd) v(refp_src) v(refn_src) v(cm_src)
+wrdata short.dat $vectors
 .endc
 .end
