@@ -102,11 +102,11 @@ Longer records are make targets: `make wake-numerics` (m* against ten times tigh
 
 The wake deck simulates the whole macro for 26.95 us (1,375 transistors, with the drawn blocks'
 fingers as separate devices), then makes the short run on the same circuit. In the CI run above a
-128-code run took 1571 to 1766 CPU-seconds (26 to 29 minutes) and its short run 64 to 91, with six
+128-code run took 1350 to 1546 CPU-seconds (22 to 26 minutes) and its short run 52 to 81, with six
 runs sharing eight cores. Alone on a quiet machine the 128-code run at tt took 1019 CPU-seconds,
 and the same deck took 981 to 1822 depending on how busy the host was. That is still above the 10
-CPU-minutes it should take, and the whole of `.ci/run` took 214.5 CPU-minutes (2322 s of wall time)
-against its budget of 150. Both are open in `signoff/pending`, and the settings tried are in
+CPU-minutes it should take, and the whole of `.ci/run` took 186.6 CPU-minutes (2043 s of wall time)
+against its budget of 150; the clean-clone run before it, on the same circuit, took 214.5. Both are open in `signoff/pending`, and the settings tried are in
 `doc/failures/wake-error-control.rst`.
 
 ## Ports
