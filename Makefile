@@ -123,3 +123,6 @@ plots: $(LAYOUTS:%=doc/layout/%.png)
 doc/layout/%.png: build/layout/%.gds scripts/layout_png.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# model, logic bench and flow of the sequencer
+include $(wildcard mk/*.mk)

@@ -53,8 +53,8 @@ First review
        errs by -0.62 % at +0.37 of full scale.
      - breaks the wake row
      - VALID rises with the third code after the release (the sequencer), and the window starts there.
-     - ``wake`` at -0.6 and +0.6 at tt (row ``mean_code_error_typical``); the agreement row when
-       the model exists
+     - ``wake`` at -0.6 and +0.6 at tt (row ``mean_code_error_typical``); the model's window in the
+       same command starts at VALID as the transistors' does (row ``model_agreement``)
    * - 6
      - A reset switch across Ci drives the summing nodes to 0.9 V, where the NMOS pair starves.
      - breaks the wake row at ss_cold
@@ -75,8 +75,11 @@ First review
    * - 9
      - Seven 280 fF DAC units give 2.3e-9 V^2 of in-band error at the 99th percentile of seeds.
      - costs margin on 70 dB
-     - Units of 400 fF (Cs = 2.8 pF per side). The stretch row is expected unmet near 72 dB.
-     - model SNDR at every corner and a make target over many seeds, once the model exists
+     - Units of 400 fF (Cs = 2.8 pF per side). The model takes each unit's error from a
+       fixed-seed mismatch bench. The stretch row is expected unmet near 72 dB.
+     - ``model`` at every corner (rows ``sndr``, ``sndr_typical``, ``dac_unit_error``), and
+       ``make seed-spread`` over 24 seeds of the transistor benches' draws, recorded in the
+       datasheet
    * - 10
      - Eight whole-circuit runs of 27 us would not fit CI's half hour.
      - costs margin
@@ -133,8 +136,9 @@ a block's own configuration.
      - makes the numerical check and the budget wrong
      - The wake command reads y1 at its hold instant at both ends of the window and prints the
        window term and m* = mean + (y1 end - y1 start) / (a x 128) beside the mean code.
-     - ``wake`` prints ``window_term_pct`` and ``m_star``; ``make wake-numerics`` compares m* with a
-       run at ten times tighter tolerance
+     - ``wake`` prints ``window_term_pct`` and ``m_star``, and beside ``agreement_pct`` the model's
+       window term and the difference of m* (``agreement_m_star_pct``); ``make wake-numerics``
+       compares m* with a run at ten times tighter tolerance
    * - 15
      - A short early-release run that stops after VALID cannot bound the 128-code mean.
      - makes the early-release coverage unverifiable
@@ -149,7 +153,10 @@ a block's own configuration.
        counts added up to 200 CPU-minutes.
      - CI would pass its time limit on two cores
      - The trim search brackets the best code in two or three codes. The tolerance check is a make
-       target. The model and its block benches are not built yet.
+       target. The wake command simulates only the blocks that set a DC mean (OTA gain, the first
+       integrator's charge at the input level and counts in use, the pole at the code in use, and
+       G), and the model-moving fault is aimed at the one-corner row ``dac_unit_error``. The
+       whole-circuit runs are still above their budget, as ``signoff/pending`` records.
      - CPU minutes printed by ``.ci/run``
    * - R1
      - The mean code moved with Newton's tolerance (-1.51 % at reltol 1e-3, +0.054 % at 1e-4).

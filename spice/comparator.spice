@@ -12,12 +12,12 @@ XMTA SA STB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMTB SB STB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTA
 
 * positive pair, INP against REFP
-XMSP X INP TAILA VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ high overdrive keeps the pair linear, small gate load on G
-XMRP Y REFP TAILA VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMSP
+XMSP X INP TAILA VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ high overdrive keeps the pair linear; four times the area of the first cut, for the offset
+XMRP Y REFP TAILA VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XMSP
 
 * negative pair, INN against REFN
-XMSN Y INN TAILB VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMSP
-XMRN X REFN TAILB VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMSP
+XMSN Y INN TAILB VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XMSP
+XMRN X REFN TAILB VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XMSP
 
 * regenerative pair
 XMNX AX AY X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, low load on X

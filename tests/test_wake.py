@@ -189,3 +189,33 @@ def test_deck_without_its_parameter_line_fails():
     text = DECK.read_text().replace(".param vin_fs", "* .param vin_fs")
     with pytest.raises(MeasurementError, match="expected one"):
         deck(text, "h", "n", 0.37, -1)
+
+
+def test_trim_code_of_the_deck():
+    from bealoop.wake import trim_code
+    assert trim_code(DECK.read_text()) == 3
+    assert trim_code(".param trim2=1 trim1=0 trim0=0\n") == 4
+    assert trim_code(".param trim2=0 trim1=0 trim0=1\n") == 1
+    with pytest.raises(MeasurementError):
+        trim_code("* no trim line\n")
+
+
+def ideal_blocks(folder, header, netlist, vin_fs, code):
+    return {"corner": "tt", "source": "test", "trim_code": code,
+            "int1": {"a": 0.3, "ota_gain": None, "feedback_factor": 0.7, "charge_levels_fs": [0.0],
+                     "charge_counts": [0, 7], "charge_error_fs": [[0.0, 0.0]]},
+            "int2": {"pole": 1.0}, "cpu_s": {"ota_ac": 1.0, "integrator": 2.0}}
+
+
+def test_agreement_of_the_ideal_loop(tmp_path, monkeypatch):
+    from bealoop import characterise, wake
+    monkeypatch.setattr(characterise, "characterise_dc", ideal_blocks)
+    monkeypatch.setattr(characterise, "gain", lambda folder, header, netlist, cpu: {"g": 9.3, "offset_v": 0.0})
+    transistors = {"mean_code": 0.37 + 0.004, "m_star": 0.37 - 0.002}
+    found = wake.agreement(tmp_path, "header", "netlist", 0.37, -1.0, 3, transistors)
+    # the ideal loop's m* is the input, and its mean is off by its own window term
+    assert found["model_m_star"] == pytest.approx(0.37, abs=1e-9)
+    assert found["agreement_m_star_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert found["agreement_pct"] == pytest.approx(abs(found["model_mean_code"] - 0.374) * 100)
+    assert found["model_mean_code"] + found["model_window_term_pct"] / 100 == pytest.approx(0.37, abs=1e-9)
+    assert found["cpu_s_blocks"] == 3.0

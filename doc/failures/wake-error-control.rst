@@ -102,3 +102,20 @@ nothing, since D is settled long before that edge. The kit's flops therefore hol
 present settings. A 128-code run takes about 1,000 CPU-seconds on a quiet machine and up to about
 1,800 on a busy one, against 10 CPU-minutes, and stays open in ``signoff/pending`` after this third
 attempt.
+
+Where the time goes
+-------------------
+
+ngspice's own accounting of a 6 us run from the earliest release at tt (13,170 time points,
+69,920 iterations, 196 transient CPU-seconds on a quiet machine) gives 132 s to loading the
+devices, 35 s to factoring the matrix, 10 s to solving it and 5 s to the truncation estimate.
+After VALID a cycle takes 318 time points, nearly all of them in four bursts of 5 to 10 ns that
+follow the phase edges: 0 to 13 ns after the rising CLK edge, 97 to 103 ns, and 112 to 121 ns.
+
+We replaced the sequencer by two voltage sources, only to weigh it. Its 294 transistors cost about
+4 s of factoring in that run and nothing that we could tell apart from the host's noise in device
+loading, because they sit still between edges and device bypass skips them. A smaller sequencer or a gated clock for it would therefore
+not help. A copy of the kit's model file with the body-resistance network turned off
+(rbodymod 0) took the same iterations in 134 s, since each transistor then carries three nodes
+fewer. It changes the kit's model, so it is recorded here as a measure of where the time goes and
+is not used.

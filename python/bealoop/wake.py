@@ -1,6 +1,7 @@
 """Wake bench: valid time from the latest release, then 128 codes from the earliest one."""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -33,6 +34,9 @@ OWN_LEVELS = ("bealoop", "active_integrator", "trim_array")
 # releases PD 1 ns after the edge (the latest release) and stops once VALID passes 1.4 V, above half
 # VDD at every corner and below the lowest supply.
 EARLIEST = -1.0
+TRIM = re.compile(r"^\.param trim2=([01]) trim1=([01]) trim0=([01])\s*$", re.MULTILINE)
+# the first integrator's figures that the model takes from the blocks for the comparison
+MODEL_DC_FIGURES = ("a", "ota_gain", "feedback_factor", "charge_levels_fs", "charge_counts", "charge_error_fs")
 
 
 def valid_time(columns):
@@ -95,6 +99,7 @@ def measure(columns, window=WINDOW):
     power = average(time, delivered, begin, end)
 
     return {
+        "vin_fs": vin_fs,
         "valid_us_early": delay * 1e6,
         "mean_code": mean_code,
         "mean_error_pct": abs(mean_code - vin_fs) * 100,
@@ -157,12 +162,55 @@ def simulate(folder, name, text):
     return log, process
 
 
+def trim_code(text):
+    """The trim code that a wake deck sets."""
+    found = TRIM.findall(text)
+    if len(found) != 1:
+        raise MeasurementError(f"the wake deck has {len(found)} lines setting trim2, trim1 and trim0, expected one")
+    high, middle, low = (int(bit) for bit in found[0])
+    return 4 * high + 2 * middle + low
+
+
+def agreement(folder, header, netlist, vin_fs, pd_phase_ns, code, transistors):
+    """The model's 128-code window for the same input, trim code, release and window, with the DC
+    figures of the blocks at this corner, and its differences from the transistors' figures."""
+    from . import model
+    from .characterise import characterise_dc, gain
+
+    blocks = characterise_dc(folder / "blocks", header, netlist, vin_fs, code)
+    params = model.nominal_params()
+    params |= {"corner": blocks["corner"], "source": blocks["source"], "trim_code": code}
+    params["int1"] |= {name: blocks["int1"][name] for name in MODEL_DC_FIGURES}
+    params["int2"]["pole"] = blocks["int2"]["pole"]
+    # G sets the decisions, so the trajectory, though not the mean
+    params["gain"] = gain(folder / "blocks", header, netlist, blocks["cpu_s"])
+    (folder / "model_dc_params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    cycles = model.PD_RELEASE_CYCLE + 16 + WINDOW
+    result = model.run_model(params, np.full(cycles, vin_fs), folder / "model", pd_phase_ns=pd_phase_ns, noise=False)
+    found = model.dc_figures(result, A, WINDOW)
+    return {
+        "agreement_pct": abs(found["mean_code"] - transistors["mean_code"]) * 100,
+        "agreement_m_star_pct": abs(found["m_star"] - transistors["m_star"]) * 100,
+        "model_mean_code": found["mean_code"],
+        "model_window_term_pct": found["window_term_pct"],
+        "model_m_star": found["m_star"],
+        "model_pole": params["int2"]["pole"],
+        "model_ota_gain": params["int1"]["ota_gain"],
+        "model_g": params["gain"]["g"],
+        "cpu_s_blocks": sum(blocks["cpu_s"].values()),
+        "cpu_s_model": result["cpu_build_s"] + result["cpu_run_s"],
+    }
+
+
 def run(folder, header, netlist, vin_fs, pd_phase_ns, reltol=None):
-    log, process = simulate(folder, "wake", deck(DECK.read_text(), header, netlist, vin_fs, pd_phase_ns, reltol=reltol))
+    text = DECK.read_text()
+    log, process = simulate(folder, "wake", deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=reltol))
     cpu_long, cpu_short = analysis_seconds(log)
     figures = measure_short(read_wrdata(folder / "short.dat", COLUMNS))
     figures |= measure(read_wrdata(folder / "wake.dat", COLUMNS))
     figures |= {"cpu_s_long": cpu_long, "cpu_s_short": cpu_short, "cpu_s_process": process}
+    figures |= agreement(folder, header, netlist, vin_fs, pd_phase_ns, trim_code(text), figures)
     return figures
 
 
@@ -175,11 +223,18 @@ def main(argv=None):
     parser.add_argument("--pd-phase-ns", type=float, default=float(os.environ.get("SIGNOFF_PD_PHASE_NS", EARLIEST)))
     parser.add_argument("--reltol", type=float, default=os.environ.get("BEALOOP_WAKE_RELTOL"),
                         help="override the deck's reltol (also BEALOOP_WAKE_RELTOL, for runs through signoff)")
-    parser.add_argument("--table", help="measure this wrdata table of a 128-code run and simulate nothing")
+    parser.add_argument("--table", help="measure this wrdata table of a 128-code run; with --header and --netlist, "
+                        "compare it with the model, else simulate nothing")
     arguments = parser.parse_args(argv)
     try:
         if arguments.table:
             figures = measure(read_wrdata(arguments.table, COLUMNS))
+            if arguments.header and arguments.netlist:
+                folder = Path(arguments.dir)
+                folder.mkdir(parents=True, exist_ok=True)
+                figures |= agreement(folder, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
+                                     float(np.round(figures["vin_fs"], 6)), arguments.pd_phase_ns,
+                                     trim_code(DECK.read_text()), figures)
         else:
             if not arguments.header or not arguments.netlist:
                 print("wake: give --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)", file=sys.stderr)

@@ -1,0 +1,247 @@
+"""Tables and plots of the datasheet, from the outputs of signoff run and of the make targets."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .table import MeasurementError, read_wrdata
+from .wake import COLUMNS as WAKE_COLUMNS
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+POLE = re.compile(r"^pole_code(\d) = (\S+)\s*$", re.MULTILINE)
+BEST = re.compile(r"^best_code = (\S+)\s*$", re.MULTILINE)
+
+# where each bench's figures come from
+SOURCES = {
+    "wake": "extracted core, whole circuit",
+    "pd": "extracted core, whole circuit",
+    "trim": "extracted integrator and G",
+    "ota_loop": "extracted OTA",
+    "ota_settle": "extracted OTA",
+    "ota_offset": "extracted OTA",
+    "headroom_ota": "extracted OTA",
+    "gain_loop": "extracted G",
+    "gain_startup": "extracted G with bias, ladder and quantizer",
+    "headroom_gain": "extracted G",
+    "comparator_threshold": "schematic",
+    "switches": "schematic",
+    "model": "model, parameters from the extracted core",
+    "logic": "RTL",
+    "flow": "routed sequencer",
+}
+
+
+def load_rows(path, root):
+    """The [[spec]] rows of a configuration and of the files that it includes, in order."""
+    path = Path(path)
+    if not path.is_absolute():
+        path = Path(root) / path
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    includes = data.get("include", [])
+    rows = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows += load_rows(include, root)
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    """{row: [(where, value)]} from signoff's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: not there")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise MeasurementError(f"{path}: header {header}, expected {VALUES_HEADER}")
+        values = {}
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(VALUES_HEADER):
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields")
+            row, where, value = fields[0], " ".join(fields[1].split()), fields[2]
+            if value == "":
+                continue
+            try:
+                values.setdefault(row, []).append((where, float(value)))
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: value {value!r} is not a number") from None
+    return values
+
+
+def spread(entries):
+    """Least, typical and greatest of a row's values; typical is the plain tt value where there is one."""
+    if not entries:
+        raise MeasurementError("a row with no values")
+    numbers = [value for _, value in entries]
+    typical = [value for where, value in entries if where == "tt"]
+    return min(numbers), typical[0] if typical else None, max(numbers)
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = ", ".join(parts) or "reported"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def characteristics(rows, values):
+    """Lines of an RST list-table: one line a row with its least, typical and greatest value."""
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 34 8 8 8 14 6 22",
+        "",
+        "   * - Parameter",
+        "     - Min",
+        "     - Typ",
+        "     - Max",
+        "     - Limit",
+        "     - Unit",
+        "     - Source (bench)",
+    ]
+    for row in rows:
+        bench = row["figure"].rpartition(".")[0]
+        entries = values.get(row["name"], [])
+        if entries:
+            least, typical, greatest = spread(entries)
+            cells = [number(least), number(typical), number(greatest)]
+        else:
+            cells = ["not measured", "", ""]
+        about = row.get("about", row["name"])
+        if row.get("samples"):
+            about += f" ({row.get('statistic', 'every sample')} of {row['samples']} mismatch samples)"
+        lines += [f"   * - {about}"] + [f"     - {cell}" for cell in cells]
+        lines += [f"     - {limit_text(row)}", f"     - {row.get('unit', '')}",
+                  f"     - {SOURCES.get(bench, 'not stated')} ({bench})"]
+    return lines
+
+
+def read_trim_table(folder):
+    """{corner: {code: pole}} and {corner: best code} from the command logs of the all-codes trim runs."""
+    poles, best = {}, {}
+    for corner in CORNERS:
+        path = Path(folder) / "spec" / "trim_table" / corner / "command.log"
+        if not path.is_file():
+            raise MeasurementError(f"{path}: not there")
+        text = path.read_text(errors="replace")
+        found = {int(code): float(value) for code, value in POLE.findall(text)}
+        if sorted(found) != list(range(8)):
+            raise MeasurementError(f"{path}: poles of codes {sorted(found)}, expected 0 to 7")
+        match = BEST.search(text)
+        if not match:
+            raise MeasurementError(f"{path}: no best_code")
+        poles[corner], best[corner] = found, int(float(match.group(1)))
+    return poles, best
+
+
+def trim_lines(poles, best):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Code"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for code in range(8):
+        lines.append(f"   * - {code}")
+        for corner in CORNERS:
+            mark = " (best)" if best[corner] == code else ""
+            lines.append(f"     - {poles[corner][code]:.4f}{mark}")
+    return lines
+
+
+def plot_trim(poles, best, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for corner in CORNERS:
+        codes = sorted(poles[corner])
+        axes.plot(codes, [poles[corner][code] for code in codes], marker="o", label=corner)
+    axes.axhspan(0.995, 1.005, color="0.9", label="pole within 0.005 of 1")
+    axes.axhline(1.0, color="0.4", linewidth=0.8)
+    axes.set_xlabel("TRIM[2:0]")
+    axes.set_ylabel("second-integrator pole")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_wake(table, path):
+    """VALID, y1 and the thermometer count of a 128-code run, from the PD release."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    columns = read_wrdata(table, WAKE_COLUMNS)
+    time = columns["time"]
+    release = columns["par_tpd"][0] * 1e-9
+    vdd = float(np.median(columns["v_vdd"]))
+    shown = (time >= release - 0.2e-6) & (time <= release + 4e-6)
+    microseconds = (time[shown] - release) * 1e6
+    count = sum(columns[f"d{bit}"][shown] > vdd / 2 for bit in range(7))
+    y1 = columns["y1p"][shown] - columns["y1n"][shown]
+
+    figure, axes = plt.subplots(3, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
+    axes[0].plot(microseconds, columns["valid"][shown], color="tab:green")
+    axes[0].set_ylabel("VALID (V)")
+    axes[1].plot(microseconds, y1, color="tab:blue", linewidth=0.8)
+    axes[1].set_ylabel("y1 (V)")
+    axes[2].step(microseconds, count, where="post", color="tab:red", linewidth=0.8)
+    axes[2].set_ylabel("D count")
+    axes[2].set_xlabel("time from PD falling (us)")
+    for axis in axes:
+        axis.axvline(0, color="0.5", linewidth=0.8)
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def write(path, lines, source):
+    text = [f".. Generated by python/bealoop/datasheet.py from {source}; do not edit.", ""] + lines
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tables and plots of the datasheet.")
+    parser.add_argument("--config", default="signoff/bealoop.toml")
+    parser.add_argument("--signoff", help="signoff's output folder of the main configuration")
+    parser.add_argument("--trim-table", help="output folder of the all-codes trim runs")
+    parser.add_argument("--out", default="doc/datasheet")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        if arguments.signoff:
+            folder = Path(arguments.signoff)
+            rows = load_rows(arguments.config, Path.cwd())
+            values = read_values(folder / "spec" / "values.csv")
+            write(out / "characteristics.rst", characteristics(rows, values), "signoff's values of the main configuration")
+            plot_wake(folder / "spec" / "wake" / "tt" / "wake.dat", out / "wake.png")
+        if arguments.trim_table:
+            poles, best = read_trim_table(arguments.trim_table)
+            write(out / "trim_table.rst", trim_lines(poles, best), "the trim bench at all eight codes")
+            plot_trim(poles, best, out / "trim.png")
+    except MeasurementError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
