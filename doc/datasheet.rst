@@ -116,11 +116,12 @@ cycles, and the noise transfer function is (1 - z^-1)^2 once the trim is right.
 Electrical characteristics
 --------------------------
 
-The table below holds every row of the main sign-off configuration with its least, typical (tt) and
-greatest figure over the corners (or over the mismatch samples, where the row says so), from the
-``signoff run`` of ``.ci/run``. The source column says whether a figure comes from the model, a
-schematic, the extracted layout of the OTA, G and the passive integrator with the other blocks as
-schematics (the extracted core), or the RTL.
+The table below holds every row of the main sign-off configuration with its figure at each
+corner (a range where the row runs mismatch samples or more input levels there), from
+``signoff run signoff/bealoop.toml`` in the CI run of ``.ci/run`` on a clean clone of the commit
+that added the model. The source column says whether a figure comes from the model, a schematic,
+the extracted layout of the OTA, G and the passive integrator with the other blocks as schematics
+(the extracted core), or the RTL. An empty cell is a corner that the row does not run.
 
 .. include:: datasheet/characteristics.rst
 
@@ -130,49 +131,77 @@ Power-up and power-down
 While PD is high the clock generator is stopped, every bias is off and the ladder is open, and the
 supply current with CLK running is the powerdown_current row above. When PD falls, the sequencer
 synchronises the release in two flops and holds the integrators in reset for three more cycles.
-VALID rises when the third code after the release is latched, at most 8 cycles plus the phase of PD
-against CLK after PD falls. The codes before VALID must be discarded. Asserting PD at any time stops
-the conversion at once and clears VALID.
+Counted in rising CLK edges that see PD low, RST falls on the fifth and VALID rises on the eighth,
+when the third code after the release has been latched. VALID therefore comes at most 8 clock
+periods (1.5625 us) after PD falls, and the codes before it must be discarded. Raising PD clears
+VALID at once and stops the conversion.
 
 .. image:: datasheet/wake.png
    :alt: VALID, y1 and the thermometer count after PD falls, tt corner
 
 The plot is the tt 128-code run of the wake bench (extracted core, +0.37 of full scale, PD falling
-1 ns before a CLK edge), from the same sign-off run.
+1 ns before a CLK edge), from the same sign-off run as the table above.
 
 Trim
 ----
 
 Cf, set by TRIM[2:0], cancels the leak of the passive integrator. The table gives the second pole at
 every code and corner, from the trim bench run at all eight codes on the extracted passive
-integrator and G (``make trim-table``). A pole within 0.005 of 1 keeps the SNDR within a fraction of
-a dB of the ideal loop.
+integrator and G (``make trim-table``), with the best code of each corner marked. A pole within
+0.005 of 1 keeps the loop within a fraction of a dB of the ideal one.
 
 .. include:: datasheet/trim_table.rst
 
 .. image:: datasheet/trim.png
    :alt: second-integrator pole against the trim code at four corners
 
-Code 3 is the typical choice and suits every corner of the table. On a part, the code can be
-chosen at test by converting a zero or small DC input at each of the eight codes and keeping the
-code whose in-band noise (after the decimation filter) is least, because a pole short of 1 moves the
-NTF zero off DC and lifts the noise at the low end of the band. The mismatch samples of the trim
-bench moved the best code by at most one step from the typical part.
+The best code is 3 at tt and ff_hot, 4 at ss_cold and 6 at ss_hot, so it follows G, which is lowest
+on slow, hot parts. One code does not hold the pole within 0.005 over the whole temperature range
+of a slow part, so the system must set TRIM from the die temperature, or trim again when the
+temperature has moved. On a part the code can be found by converting a zero or small DC input at
+each code and keeping the code with the least in-band noise after the decimation filter, because a
+pole short of 1 moves the NTF zero off DC and lifts the noise at the low end of the band. Over the
+trim bench's eight mismatch samples at tt the best code moved by at most one step.
 
-Model
------
+Model and SNDR
+--------------
 
-The real-number SystemVerilog model in ``model/`` follows the loop equations with each block's
-non-ideal figures taken from transistor simulations at the same corner: the OTA's gain, bandwidth
-and slew, the switches' charge error, the pole at the chosen code, G's gain and offset, the
-comparator offsets and the DAC unit errors from fixed-seed mismatch runs, and an estimate of the
-thermal noise from .noise and kT/C. It runs in Icarus and Verilator.
+The real-number SystemVerilog model in ``model/`` follows the loop equations, with each block's
+non-ideal figures taken from transistor benches at the same corner: the OTA's gain, bandwidth and
+slew, the first integrator's charge error at three input levels and four DAC counts, the pole at the
+chosen code, G's gain and offset, the comparator offsets and the DAC unit errors from fixed-seed
+mismatch runs (seed 1), and the thermal noise (kT/C and the OTA's .noise, an estimate, since
+ngspice's devices are silent in transient) as seeded random numbers at the input. The model runs
+in Icarus and in Verilator with identical codes. The SNDR rows of the table above are the model's
+at each corner.
+
+.. image:: datasheet/spectrum.png
+   :alt: output spectrum of the model at tt for a -6 dBFS tone
+
+The spectrum is the model at tt with the parameters of the sign-off run (32768 codes, a -6 dBFS
+tone at 17.7 kHz, Blackman-Harris window). SNDR against the input level comes from
+``make datasheet`` with the same parameters:
+
+.. image:: datasheet/level.png
+   :alt: SNDR against input level at tt
+
+.. include:: datasheet/level.rst
+
+SNDR peaks at 76.6 dB near -3 dBFS and collapses at 0 dBFS, where the loop overloads. A DC
+input must stay within 0.57 of full scale.
+
+The comparator offsets and DAC unit errors are a draw of each part. ``make seed-spread`` runs the
+model at tt over 24 seeds of the transistor benches' mismatch draws:
+
+.. include:: datasheet/seeds.rst
 
 Layout
 ------
 
 The OTA, G and the passive integrator with its trim array are drawn in Magic from the kit's device
-generators and pass DRC in Magic and KLayout and LVS in netgen.
+generators and pass DRC in Magic and KLayout and LVS in netgen. The comparators, ladder, clock
+generator, bias and sequencer are schematics with estimated wire loads, and the sequencer is also
+taken through the OpenROAD flow on sky130hd, where it routes with no violation.
 
 .. list-table::
    :header-rows: 1

@@ -10,12 +10,12 @@ trim-table: setup all
 
 # The model records use the parameters that the sign-off run's model bench found at tt.
 datasheet: setup
-	PYTHONPATH=python $(PYTHON) -m bealoop.datasheet --signoff $(SIGNOFF_OUT) --trim-table build/trim_table --out doc/datasheet
 	$(MAKE) model MODEL_PARAMS=$(MODEL_TT_PARAMS) MODEL_FLAGS=--plot
 	$(MAKE) model-level MODEL_PARAMS=$(MODEL_TT_PARAMS)
+	PYTHONPATH=python $(PYTHON) -m bealoop.datasheet --signoff $(SIGNOFF_OUT) --trim-table build/trim_table \
+		--level build/model/level/level.md --out doc/datasheet
 	cp build/model/tt/spectrum.png doc/datasheet/spectrum.png
 	cp build/model/level/level.png doc/datasheet/level.png
-	cp build/model/level/level.md doc/datasheet/level.md
 
 # SNDR at tt over the transistor benches' mismatch draws, one seed a run (about 45 CPU-seconds each)
 SPREAD_SEEDS ?= 24
@@ -24,4 +24,4 @@ seed-spread: setup
 	SPICE_USERINIT_DIR=$(SIGNOFF_OUT)/spice PYTHONPATH=python $(PYTHON) -m bealoop.model seeds \
 		--params $(MODEL_TT_PARAMS) --header $(SIGNOFF_OUT)/spec/model/tt/header.spice \
 		--netlist $(SIGNOFF_OUT)/spec/model/tt/cells.spice --seeds $(SPREAD_SEEDS) --dir build/model/spread
-	cp build/model/spread/seeds.md doc/datasheet/seeds.md
+	PYTHONPATH=python $(PYTHON) -m bealoop.datasheet --seeds build/model/spread/seeds.md --out doc/datasheet

@@ -1,6 +1,6 @@
 import pytest
 
-from bealoop.datasheet import characteristics, read_trim_table, read_values, spread
+from bealoop.datasheet import by_corner, characteristics, read_trim_table, read_values
 from bealoop.table import MeasurementError
 
 VALUES = """row,where,value,unit,netlist
@@ -27,23 +27,34 @@ def test_values_known_answer(tmp_path):
     assert "model_agreement" not in values
 
 
-def test_spread_in_both_orders():
+def test_corners_in_both_orders():
     entries = [("tt", 9.31), ("ss_hot", 8.94), ("ff_hot", 9.55)]
-    assert spread(entries) == (8.94, 9.31, 9.55)
-    assert spread(entries[::-1]) == (8.94, 9.31, 9.55)
-    assert spread([("tt sample 1", 2.0), ("tt sample 2", 1.0)]) == (1.0, None, 2.0)
+    expected = {"tt": (9.31, 9.31), "ss_hot": (8.94, 8.94), "ff_hot": (9.55, 9.55)}
+    assert by_corner(entries) == expected
+    assert by_corner(entries[::-1]) == expected
 
 
-def test_spread_of_nothing_fails():
+def test_samples_of_a_corner_give_a_range():
+    entries = [("tt sample 1", 2.0), ("tt sample 2", 1.0), ("tt sample 3", 3.0)]
+    assert by_corner(entries) == {"tt": (1.0, 3.0)}
+    assert by_corner(entries[::-1]) == {"tt": (1.0, 3.0)}
+    statistic = [("tt, 3sigma of 10 samples", -1.26), ("tt, 3sigma of 10 samples", 1.96)]
+    assert by_corner(statistic) == {"tt": (-1.26, 1.96)}
+
+
+def test_nothing_or_no_corner_fails():
     with pytest.raises(MeasurementError):
-        spread([])
+        by_corner([])
+    with pytest.raises(MeasurementError):
+        by_corner([("nokit_corner", 1.0)])
 
 
 def test_table_marks_rows_without_values(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES)
     text = "\n".join(characteristics(ROWS, read_values(path)))
-    assert "   * - Differential gain of G\n     - 8.94\n     - 9.31\n     - 9.55\n     - at least 8.742, at most 9.858" in text
+    assert ("   * - Differential gain of G\n     - 9.31\n     - \n     - 8.94\n     - 9.55\n"
+            "     - at least 8.742, at most 9.858") in text
     assert "   * - Model SNDR\n     - not measured" in text
 
 
@@ -89,3 +100,23 @@ def test_trim_table_with_a_code_missing_fails(tmp_path):
 def test_trim_table_with_a_corner_missing_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_trim_table(tmp_path)
+
+
+def test_markdown_table_known_answer(tmp_path):
+    from bealoop.datasheet import markdown_table, rst_table
+    path = tmp_path / "seeds.md"
+    path.write_text("| seed | sndr_db | error |\n|---|---|---|\n| 1 | 73.10 |  |\n| 2 | 72.40 |  |\n\n2 seeds ran, 0 failed.\n")
+    header, rows, after = markdown_table(path)
+    assert header == ["seed", "sndr_db", "error"]
+    assert rows == [["1", "73.10", ""], ["2", "72.40", ""]]
+    assert after == "2 seeds ran, 0 failed."
+    assert rst_table(header, rows, after)[3:6] == ["   * - seed", "     - sndr_db", "     - error"]
+
+
+@pytest.mark.parametrize("text", ["", "no table\n", "| a | b |\n|---|---|\n", "| a | b |\n|---|---|\n| 1 |\n"])
+def test_garbled_markdown_table_fails(tmp_path, text):
+    from bealoop.datasheet import markdown_table
+    path = tmp_path / "level.md"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        markdown_table(path)

@@ -119,3 +119,9 @@ not help. A copy of the kit's model file with the body-resistance network turned
 (rbodymod 0) took the same iterations in 134 s, since each transistor then carries three nodes
 fewer. It changes the kit's model, so it is recorded here as a measure of where the time goes and
 is not used.
+
+Two more settings were tried on 2.5 us runs from the earliest release at ff_hot, after the
+comparators' input pairs were enlarged (27,160 iterations at the deck's settings). vntol 3e-5
+with abstol 1e-9 took 27,238 iterations, so the absolute tolerances do not bind. trtol 10 took
+23,524, but VALID rose at 0.78 us instead of 1.56 us, the same miscount of the kit's flops as at
+trtol 12.

@@ -6,14 +6,12 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from . import trim
+from . import trim, wake
 from .table import MeasurementError, crossings, read_wrdata
 from .wake import Y1_HOLD
 
@@ -86,17 +84,7 @@ def deck(template, header, netlist, mismatch_seed=None):
 
 def simulate(folder, name, text):
     """Run one deck in folder; its log and the CPU seconds of the ngspice process."""
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited {done.returncode} on {name}.sp; see {folder / (name + '.log')}")
+    log, seconds = wake.simulate(Path(folder), name, text)
     failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if failed:
         raise MeasurementError(f"ngspice failed on {name}.sp: {failed[0][:160]}")

@@ -4,11 +4,11 @@ import argparse
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from .crossings import load
 from .table import MeasurementError, read_wrdata
 from .wake import COLUMNS as WAKE_COLUMNS
 
@@ -37,22 +37,6 @@ SOURCES = {
 }
 
 
-def load_rows(path, root):
-    """The [[spec]] rows of a configuration and of the files that it includes, in order."""
-    path = Path(path)
-    if not path.is_absolute():
-        path = Path(root) / path
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    includes = data.get("include", [])
-    rows = []
-    for include in [includes] if isinstance(includes, str) else includes:
-        rows += load_rows(include, root)
-    return rows + data.get("spec", [])
-
-
 def read_values(path):
     """{row: [(where, value)]} from signoff's spec/values.csv."""
     path = Path(path)
@@ -77,13 +61,18 @@ def read_values(path):
     return values
 
 
-def spread(entries):
-    """Least, typical and greatest of a row's values; typical is the plain tt value where there is one."""
+def by_corner(entries):
+    """{corner: (least, greatest)} of a row's values, the corner being the first word of 'where'."""
     if not entries:
         raise MeasurementError("a row with no values")
-    numbers = [value for _, value in entries]
-    typical = [value for where, value in entries if where == "tt"]
-    return min(numbers), typical[0] if typical else None, max(numbers)
+    found = {}
+    for where, value in entries:
+        corner = re.split(r"[\s,]+", where.strip())[0]
+        if corner not in CORNERS:
+            raise MeasurementError(f"a value at {where!r}, which names no corner")
+        least, greatest = found.get(corner, (value, value))
+        found[corner] = (min(least, value), max(greatest, value))
+    return found
 
 
 def limit_text(row):
@@ -96,21 +85,23 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def number(value):
-    return "" if value is None else f"{value:.4g}"
+def cell(span):
+    if span is None:
+        return ""
+    least, greatest = span
+    return f"{least:.4g}" if least == greatest else f"{least:.4g} to {greatest:.4g}"
 
 
 def characteristics(rows, values):
-    """Lines of an RST list-table: one line a row with its least, typical and greatest value."""
+    """Lines of an RST list-table: one line a row with its figure at each corner, or the range of
+    its samples or input levels there."""
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 34 8 8 8 14 6 22",
+        "   :widths: 30 9 9 9 9 12 5 17",
         "",
         "   * - Parameter",
-        "     - Min",
-        "     - Typ",
-        "     - Max",
+    ] + [f"     - {corner}" for corner in CORNERS] + [
         "     - Limit",
         "     - Unit",
         "     - Source (bench)",
@@ -118,15 +109,14 @@ def characteristics(rows, values):
     for row in rows:
         bench = row["figure"].rpartition(".")[0]
         entries = values.get(row["name"], [])
-        if entries:
-            least, typical, greatest = spread(entries)
-            cells = [number(least), number(typical), number(greatest)]
-        else:
-            cells = ["not measured", "", ""]
+        found = by_corner(entries) if entries else {}
+        cells = [cell(found.get(corner)) for corner in CORNERS] if found else ["not measured", "", "", ""]
         about = row.get("about", row["name"])
-        if row.get("samples"):
-            about += f" ({row.get('statistic', 'every sample')} of {row['samples']} mismatch samples)"
-        lines += [f"   * - {about}"] + [f"     - {cell}" for cell in cells]
+        if row.get("statistic") == "3sigma":
+            about += f" (mean - 3 sigma to mean + 3 sigma of {row['samples']} mismatch samples)"
+        elif row.get("samples"):
+            about += f" (every one of {row['samples']} mismatch samples)"
+        lines += [f"   * - {about}"] + [f"     - {text}" for text in cells]
         lines += [f"     - {limit_text(row)}", f"     - {row.get('unit', '')}",
                   f"     - {SOURCES.get(bench, 'not stated')} ({bench})"]
     return lines
@@ -212,6 +202,35 @@ def plot_wake(table, path):
     plt.close(figure)
 
 
+def markdown_table(path):
+    """Header, rows and the text after a pipe table, from a table that the model's sweeps wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: not there")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("|") or not set(lines[1]) <= set("|-: "):
+        raise MeasurementError(f"{path}: no table at the top")
+    split = lambda line: [cell.strip() for cell in line.strip().strip("|").split("|")]
+    header = split(lines[0])
+    rows, index = [], 2
+    while index < len(lines) and lines[index].startswith("|"):
+        row = split(lines[index])
+        if len(row) != len(header):
+            raise MeasurementError(f"{path}:{index + 1}: {len(row)} cells, expected {len(header)}")
+        rows.append(row)
+        index += 1
+    if not rows:
+        raise MeasurementError(f"{path}: the table has no rows")
+    return header, rows, " ".join(line.strip() for line in lines[index:] if line.strip())
+
+
+def rst_table(header, rows, after=""):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + (["", after] if after else [])
+
+
 def write(path, lines, source):
     text = [f".. Generated by python/bealoop/datasheet.py from {source}; do not edit.", ""] + lines
     Path(path).write_text("\n".join(text) + "\n")
@@ -222,6 +241,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/bealoop.toml")
     parser.add_argument("--signoff", help="signoff's output folder of the main configuration")
     parser.add_argument("--trim-table", help="output folder of the all-codes trim runs")
+    parser.add_argument("--level", help="SNDR against input level, the table of the model's level sweep")
+    parser.add_argument("--seeds", help="SNDR over mismatch seeds, the table of the model's seed sweep")
     parser.add_argument("--out", default="doc/datasheet")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
@@ -229,7 +250,7 @@ def main(argv=None):
     try:
         if arguments.signoff:
             folder = Path(arguments.signoff)
-            rows = load_rows(arguments.config, Path.cwd())
+            rows = load(arguments.config)
             values = read_values(folder / "spec" / "values.csv")
             write(out / "characteristics.rst", characteristics(rows, values), "signoff's values of the main configuration")
             plot_wake(folder / "spec" / "wake" / "tt" / "wake.dat", out / "wake.png")
@@ -237,6 +258,10 @@ def main(argv=None):
             poles, best = read_trim_table(arguments.trim_table)
             write(out / "trim_table.rst", trim_lines(poles, best), "the trim bench at all eight codes")
             plot_trim(poles, best, out / "trim.png")
+        if arguments.level:
+            write(out / "level.rst", rst_table(*markdown_table(arguments.level)), "the model's level sweep at tt")
+        if arguments.seeds:
+            write(out / "seeds.rst", rst_table(*markdown_table(arguments.seeds)), "the model's seed sweep at tt")
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -27,41 +27,52 @@ Section III). A power-down pin stops the macro, and it wakes in under 2 us.
 
 The OTA, G and the passive integrator with its trim array are drawn (Magic Tcl scripts in
 `layout/`) and every row that contains them is simulated on their extracted layouts, with
-capacitance-only extraction. The other blocks are schematics with estimated wire loads. All
-figures come from ngspice 45 with the kit's models; the SystemVerilog model does not exist yet.
-The rows still open are listed in `signoff/pending`.
+capacitance-only extraction. The other blocks are schematics with estimated wire loads. The
+transistor figures come from ngspice 45 with the kit's models. The SNDR comes from the
+real-number SystemVerilog model in `model/`, whose parameters the model bench takes from
+transistor benches of the blocks at the same corner. The rows still open are listed in
+`signoff/pending`, and the macro's datasheet is `doc/datasheet.rst`.
 
 "Extracted core" below means the OTA, G and the passive integrator from their extracted layouts and
 every other block from its schematic. signoff's own table calls every figure "on the schematic";
-the runs' netlists hold the extracted subcircuits. Unless a line says otherwise, the figures below
-come from `signoff run signoff/bealoop.toml` in
-the CI run of `.ci/run` on a clean clone. "Worst" is the worst corner or sample of the row.
+the runs' netlists hold the extracted subcircuits. The figures below come from
+`signoff run signoff/bealoop.toml` in the CI run of `.ci/run` on a clean clone of the commit that
+added the model. "Worst" is the worst corner or sample of the row.
 
 | Row | Worst | Limit | Where | Bench | Source |
 |---|---|---|---|---|---|
+| Model SNDR, -6 dBFS, 80 kHz | 72.2 dB (72.2 to 74.1) | at least 70 dB | ss_hot | model | model, parameters from the extracted core |
+| Model SNDR at tt (stretch) | 73.4 dB | at least 74 dB, unmet | tt | model | model, parameters from the extracted core |
+| Model against transistors, mean of 128 codes | 0.446 % (m* 0.057 %) | at most 0.5 % | tt | wake, whole circuit and model | extracted core and model |
 | PD release to VALID | 1.562 us | at most 2 us | ss_cold | wake, whole circuit | extracted core |
-| Mean of 128 codes at +0.37 FS, earliest release | 0.054 % | at most 1 % | every corner | wake, whole circuit | extracted core |
+| Mean of 128 codes at +0.37 FS, earliest release | 0.277 % | at most 1 % | ss_hot | wake, whole circuit | extracted core |
 | Mean of 128 codes at -0.6 and +0.6 FS, earliest release | 0.045 % | at most 1 % | tt, -0.6 and +0.6 | wake, whole circuit | extracted core |
 | Thermometer bubbles in the 128 codes | 0 | 0 | every run | wake, whole circuit | extracted core |
 | Power while converting | 1.27 mW | at most 2.5 mW | tt | wake, whole circuit | extracted core |
 | Supply current under PD, CLK running | 1.35 uA | at most 10 uA | ff_hot | pd, whole circuit | extracted core |
-| Pole distance from z = 1, best of 8 codes | 0.0026 | at most 0.005 | ss_hot | trim | extracted integrator and G |
-| Same, every mismatch sample | 0.0028 | at most 0.005 | tt, sample 4 of 8 | trim | extracted integrator and G |
+| Pole distance from z = 1, best of 8 codes | 0.0028 | at most 0.005 | ss_hot | trim | extracted integrator and G |
+| Same, every mismatch sample | 0.0022 | at most 0.005 | tt, sample 4 of 8 | trim | extracted integrator and G |
 | Best trim code | 3 to 6 (2 to 3 over 8 samples) | 1 to 6 | ss_hot | trim | extracted integrator and G |
-| Pole distance at the design-centre code 3 | 0.0159 | reported | ss_hot | trim | extracted integrator and G |
+| Pole distance at the design-centre code 3 | 0.0157 | reported | ss_hot | trim | extracted integrator and G |
 | Pole with Cf fed from the ladder centre | 0.658 to 0.659 | 0.6 to 0.75 | every corner | trim | extracted integrator and G |
 | OTA phase margin, worse phase | 69.9 deg | at least 55 deg | tt | ota_loop | extracted OTA |
 | OTA common-mode loop phase margin | 89.2 deg | at least 45 deg | ss_hot | ota_loop | extracted OTA |
 | OTA settling to 0.1 % (stretch) | 45.0 ns | at most 70 ns | ss_cold | ota_settle | extracted OTA |
 | OTA offset, 3 sigma of 10 samples | 1.99 mV | at most 4 mV | ss_cold | ota_offset | extracted OTA |
 | G gain | 8.94 (8.94 to 9.55) | 8.742 to 9.858 | ss_hot | gain_loop | extracted G |
-| G common-mode loop phase margin | 49.4 deg | at least 45 deg | ff_hot | gain_loop | extracted G |
+| G common-mode loop phase margin | 49.9 deg | at least 45 deg | ff_hot | gain_loop | extracted G |
 | G bias start-up after PD falls | 598 ns | at most 780 ns | ss_cold | gain_startup | extracted G |
-| Comparator threshold error, 100 mV common-mode gap | 7.5 mV | at most 22.9 mV | ff_hot | comparator_threshold | schematic |
+| Comparator threshold error, 100 mV common-mode gap | 8.5 mV | at most 22.9 mV | ff_hot | comparator_threshold | schematic |
+| Largest DAC unit error, mismatch seed 1 | 0.028 % | at most 0.1 % | tt | model (unit bench) | schematic |
 | Bootstrap switch on-resistance at 0.9 / 1.3 V | 695 / 743 ohm | at most 2000 ohm | ss_cold | switches | schematic |
 | Plain PMOS at 1.3 V / NMOS at 0.5 V | 2524 / 1051 ohm | at most 4000 ohm | ss_cold | switches | schematic |
 | Saturation margin of the OTA / G | 126 / 338 mV | at least 50 mV | ss_cold | headroom_ota, headroom_gain | extracted OTA and G |
-| Model SNDR, model agreement | not measured | at least 70 dB, at most 0.5 % | | the model is not built yet | |
+| Sequencer bench failures / unknown outputs | 0 / 0 | 0 | Icarus and Verilator | logic | RTL |
+| Sequencer flow: violations, setup / hold slack | 0, 9.37 / 0.156 ns | 0, at least 0 | slow and fast Liberty, 5 % derate | flow | routed sequencer |
+
+The agreement row is the difference of the two mean codes, which carries each run's window term
+(the change of y1 over the window, finding 14 of the design review). The difference of the
+trajectory-free means m* is printed beside it and was at most 0.057 % over the six runs.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
 (1.98 V, 125 C), with slow resistors and capacitors at ss and fast ones at ff. The crossings of
@@ -85,28 +96,33 @@ netgen, the extraction and one row for the block alone.
 ## Getting started
 
 The project needs ngspice 45, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog,
-Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. Only a run of `signoff run signoff/bealoop.toml` whose last line is `SIGNOFF PASS`
+Verilator 5, the OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and
+pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/bealoop.toml` whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make wake     # one whole-circuit conversion at tt: VALID, then the mean of 128 codes and power
-make test     # measurement tests (pytest) and the sequencer's RTL testbench (Icarus)
+make test     # measurement and model tests (pytest) and the sequencer's testbench (Icarus)
 ```
 
 Both targets install the Python packages of `requirements.txt` and build the sequencer netlist
 and the layouts first. `bash .ci/run` is the whole check: it builds from source, runs the tests and
 `signoff run` on every configuration in `signoff/`, and prints the CPU minutes of each bench.
 Longer records are make targets: `make wake-numerics` (m* against ten times tighter tolerance),
-`make crossings` (block benches at the crossings) and `make trim` (the trim search at tt).
+`make crossings` (block benches at the crossings), `make trim` (the trim search at tt),
+`make trim-table` (the pole at all eight codes), `make model`, `make model-level` and
+`make seed-spread` (the model at tt, against input level, and over 24 mismatch seeds of the block
+benches), `make logic` and `make flow` (the sequencer's testbench and its OpenROAD flow), and
+`make datasheet`, which redraws the datasheet's tables and plots from a sign-off run.
 
 The wake deck simulates the whole macro for 26.95 us (1,375 transistors, with the drawn blocks'
-fingers as separate devices), then makes the short run on the same circuit. In the CI run above a
-128-code run took 1350 to 1546 CPU-seconds (22 to 26 minutes) and its short run 52 to 81, with six
-runs sharing eight cores. Alone on a quiet machine the 128-code run at tt took 1019 CPU-seconds,
-and the same deck took 981 to 1822 depending on how busy the host was. That is still above the 10
-CPU-minutes it should take, and the whole of `.ci/run` took 186.6 CPU-minutes (2043 s of wall time)
-against its budget of 150; the clean-clone run before it, on the same circuit, took 214.5. Both are open in `signoff/pending`, and the settings tried are in
+fingers as separate devices), then makes the short run on the same circuit, and the wake command
+then simulates the blocks that set the model's DC figures and runs the model on the same case. In
+the CI run above a 128-code run took 1027 to 1220 CPU-seconds (17 to 20 minutes), its short run 43
+to 63 and the block benches 78 to 86, with the six commands sharing eight cores. The same deck has
+taken 981 to 1822 CPU-seconds depending on how busy the host was. That is still above the 10
+CPU-minutes it should take, and the whole of `.ci/run` took 166.3 CPU-minutes (1998 s of wall
+time) against its budget of 150. Both are open in `signoff/pending`, and the settings tried are in
 `doc/failures/wake-error-control.rst`.
 
 ## Ports
@@ -132,7 +148,10 @@ The output code of a cycle is v = (2 m - 7) / 7 of full scale, where m is the nu
 | `spice/` | one hand-written subcircuit per block; `wake_sequencer.spice` is generated by `make sequencer` |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one per measurement |
-| `python/bealoop/` | measurements that a deck can't make (wake window, trim search) |
+| `python/bealoop/` | measurements that a deck can't make (wake window, trim search), the model's block benches and runner, the SNDR analysis, the logic and flow benches, the datasheet tables |
+| `model/` | the real-number SystemVerilog model of the loop, one module a block, and its testbench |
+| `flow/` | the sequencer's OpenROAD flow configuration and constraints |
+| `mk/` | make targets of the model, the logic, the flow and the datasheet |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `tests/` | pytest tests of the measurements, the sequencer's testbench, planted faults |
-| `doc/` | design review table and design-failure notes |
+| `doc/` | datasheet, design review table, crossings and design-failure notes |
