@@ -133,3 +133,10 @@ Three passing rows have little margin. G's gain at ss_cold_high is 9.815, 0.4 % 
 The OTA's saturation margin at ff_hot_low is 51.4 mV against 50 mV. At the two passive crossings
 the trimmed pole error is 0.0034 to 0.0036, because the trim steps there are uneven: at
 ff_passives_high the step from code 2 to 3 is 0.0010 and from code 3 to 4 is 0.0130.
+
+The comparators' input pairs were later enlarged to four times their area, for their mismatch
+(see the note on comparator offsets under mismatch), and the table above predates that. The
+comparator threshold bench was run again at the four crossings with the new pairs
+(`signoff sim benches/crossings/crossings.toml comparator_threshold`): the threshold error is
+9.5 mV at ss_cold_high, 2.5 mV at ff_hot_low and 7.5 mV at both passive crossings, against 22.9 mV,
+and the slowest decision takes 2.84 ns, at ss_passives_low. The other benches were not run again.
