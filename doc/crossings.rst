@@ -140,3 +140,10 @@ comparator threshold bench was run again at the four crossings with the new pair
 (`signoff sim benches/crossings/crossings.toml comparator_threshold`): the threshold error is
 9.5 mV at ss_cold_high, 2.5 mV at ff_hot_low and 7.5 mV at both passive crossings, against 22.9 mV,
 and the slowest decision takes 2.84 ns, at ss_passives_low. The other benches were not run again.
+
+The trim bench was also run again at the crossings with the re-centred array and the enlarged
+comparators (`signoff sim benches/crossings/crossings.toml trim --samples 0`). The best codes are
+1 at ss_cold_high, 5 at ss_passives_low and 3 at ff_passives_high, with pole errors of 0.0013 to
+0.0015. At ff_hot_low the search ends at code 7 with the pole at 0.9939, 0.0061 from z=1, which now
+misses the 0.005 of the specification as well as the spare code. Both misses at ff_hot_low stay
+open in ``signoff/pending``.

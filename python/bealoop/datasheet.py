@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import plots
 from .crossings import load
 from .table import MeasurementError, read_wrdata
 from .wake import COLUMNS as WAKE_COLUMNS
@@ -152,31 +153,20 @@ def trim_lines(poles, best):
 
 
 def plot_trim(poles, best, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for corner in CORNERS:
-        codes = sorted(poles[corner])
-        axes.plot(codes, [poles[corner][code] for code in codes], marker="o", label=corner)
-    axes.axhspan(0.995, 1.005, color="0.9", label="pole within 0.005 of 1")
-    axes.axhline(1.0, color="0.4", linewidth=0.8)
-    axes.set_xlabel("TRIM[2:0]")
-    axes.set_ylabel("second-integrator pole")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    with plots.figure(path) as axes:
+        for corner in CORNERS:
+            codes = sorted(poles[corner])
+            axes.plot(codes, [poles[corner][code] for code in codes], marker="o", label=corner)
+        axes.axhspan(0.995, 1.005, color="0.9", label="pole within 0.005 of 1")
+        axes.axhline(1.0, color="0.4", linewidth=0.8)
+        axes.set_xlabel("TRIM[2:0]")
+        axes.set_ylabel("second-integrator pole")
+        axes.legend(fontsize=7)
+        axes.grid(alpha=0.3)
 
 
 def plot_wake(table, path):
     """VALID, y1 and the thermometer count of a 128-code run, from the PD release."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     columns = read_wrdata(table, WAKE_COLUMNS)
     time = columns["time"]
     release = columns["par_tpd"][0] * 1e-9
@@ -186,20 +176,17 @@ def plot_wake(table, path):
     count = sum(columns[f"d{bit}"][shown] > vdd / 2 for bit in range(7))
     y1 = columns["y1p"][shown] - columns["y1n"][shown]
 
-    figure, axes = plt.subplots(3, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
-    axes[0].plot(microseconds, columns["valid"][shown], color="tab:green")
-    axes[0].set_ylabel("VALID (V)")
-    axes[1].plot(microseconds, y1, color="tab:blue", linewidth=0.8)
-    axes[1].set_ylabel("y1 (V)")
-    axes[2].step(microseconds, count, where="post", color="tab:red", linewidth=0.8)
-    axes[2].set_ylabel("D count")
-    axes[2].set_xlabel("time from PD falling (us)")
-    for axis in axes:
-        axis.axvline(0, color="0.5", linewidth=0.8)
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    with plots.figure(path, rows=3, height=4.2, sharex=True) as axes:
+        axes[0].plot(microseconds, columns["valid"][shown], color="tab:green")
+        axes[0].set_ylabel("VALID (V)")
+        axes[1].plot(microseconds, y1, color="tab:blue", linewidth=0.8)
+        axes[1].set_ylabel("y1 (V)")
+        axes[2].step(microseconds, count, where="post", color="tab:red", linewidth=0.8)
+        axes[2].set_ylabel("D count")
+        axes[2].set_xlabel("time from PD falling (us)")
+        for axis in axes:
+            axis.axvline(0, color="0.5", linewidth=0.8)
+            axis.grid(alpha=0.3)
 
 
 def markdown_table(path):

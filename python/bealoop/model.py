@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spectrum
+from . import plots, spectrum
 from .table import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -409,20 +409,13 @@ def table(rows, columns):
 
 def write_plot(path, xs, ys, xlabel, ylabel, title=None, marker="o"):
     """A small PNG of ys against xs."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    axes.plot(xs, ys, marker=marker, markersize=3)
-    axes.set_xlabel(xlabel)
-    axes.set_ylabel(ylabel)
-    if title:
-        axes.set_title(title, fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    with plots.figure(path) as axes:
+        axes.plot(xs, ys, marker=marker, markersize=3)
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
+        if title:
+            axes.set_title(title, fontsize=9)
+        axes.grid(alpha=0.3)
 
 
 # Command line

@@ -3,6 +3,7 @@
 import numpy as np
 from scipy.signal import get_window
 
+from . import plots
 from .table import MeasurementError
 
 SAMPLE_RATE = 5.12e6
@@ -108,22 +109,15 @@ def sndr(codes, tone_bin, length=None, sample_rate=SAMPLE_RATE, band=BAND, level
 
 def plot(codes, path, sample_rate=SAMPLE_RATE, band=BAND, title=None):
     """A small PNG of the codes' spectrum in dBFS up to half the sample rate, with the band marked."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     codes = check_codes(codes, levels=None)
     power = power_spectrum(codes)
     frequency = np.arange(power.size) * sample_rate / codes.size
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    axes.semilogx(frequency[1:], 10 * np.log10(np.maximum(power[1:], 1e-20) / 0.5), linewidth=0.5)
-    axes.axvline(band, color="0.4", linewidth=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("power per bin (dBFS)")
-    axes.set_ylim(-160, 5)
-    if title:
-        axes.set_title(title, fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    with plots.figure(path) as axes:
+        axes.semilogx(frequency[1:], 10 * np.log10(np.maximum(power[1:], 1e-20) / 0.5), linewidth=0.5)
+        axes.axvline(band, color="0.4", linewidth=0.8)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_ylabel("power per bin (dBFS)")
+        axes.set_ylim(-160, 5)
+        if title:
+            axes.set_title(title, fontsize=9)
+        axes.grid(alpha=0.3)

@@ -37,7 +37,8 @@ transistor benches of the blocks at the same corner. The rows still open are lis
 every other block from its schematic. signoff's own table calls every figure "on the schematic";
 the runs' netlists hold the extracted subcircuits. The figures below come from
 `signoff run signoff/bealoop.toml` in the CI run of `.ci/run` on a clean clone of the commit that
-added the model. "Worst" is the worst corner or sample of the row.
+added the model, and the last CI run gave the same figures. "Worst" is the worst corner or sample
+of the row.
 
 | Row | Worst | Limit | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -118,11 +119,12 @@ benches), `make logic` and `make flow` (the sequencer's testbench and its OpenRO
 The wake deck simulates the whole macro for 26.95 us (1,375 transistors, with the drawn blocks'
 fingers as separate devices), then makes the short run on the same circuit, and the wake command
 then simulates the blocks that set the model's DC figures and runs the model on the same case. In
-the CI run above a 128-code run took 1027 to 1220 CPU-seconds (17 to 20 minutes), its short run 43
-to 63 and the block benches 78 to 86, with the six commands sharing eight cores. The same deck has
-taken 981 to 1822 CPU-seconds depending on how busy the host was. That is still above the 10
-CPU-minutes it should take, and the whole of `.ci/run` took 166.3 CPU-minutes (1998 s of wall
-time) against its budget of 150. Both are open in `signoff/pending`, and the settings tried are in
+two clean-clone CI runs of the same circuit, which gave identical figures, a 128-code run took 1027
+to 1220 CPU-seconds and 1217 to 1463 (17 to 24 minutes), its short run 43 to 95 and the block
+benches 78 to 140, with the six commands sharing eight cores. The same deck has taken 981 to 1822
+CPU-seconds depending on how busy the host was. That is still above the 10 CPU-minutes it should
+take, and the whole of `.ci/run` took 166.3 and 209.8 CPU-minutes (1998 and 2546 s of wall time)
+against its budget of 150. Both are open in `signoff/pending`, and the settings tried are in
 `doc/failures/wake-error-control.rst`.
 
 ## Ports
