@@ -119,12 +119,12 @@ benches), `make logic` and `make flow` (the sequencer's testbench and its OpenRO
 The wake deck simulates the whole macro for 26.95 us (1,375 transistors, with the drawn blocks'
 fingers as separate devices), then makes the short run on the same circuit, and the wake command
 then simulates the blocks that set the model's DC figures and runs the model on the same case. In
-two clean-clone CI runs of the same circuit, which gave identical figures, a 128-code run took 1027
-to 1220 CPU-seconds and 1217 to 1463 (17 to 24 minutes), its short run 43 to 95 and the block
-benches 78 to 140, with the six commands sharing eight cores. The same deck has taken 981 to 1822
-CPU-seconds depending on how busy the host was. That is still above the 10 CPU-minutes it should
-take, and the whole of `.ci/run` took 166.3 and 209.8 CPU-minutes (1998 and 2546 s of wall time)
-against its budget of 150. Both are open in `signoff/pending`, and the settings tried are in
+three clean-clone CI runs of the same circuit, which gave identical figures, a 128-code run took
+1027 to 1220 CPU-seconds on a quiet host and up to 1510 on busier ones (17 to 25 minutes), its
+short run 43 to 95 and the block benches 78 to 140, with the six commands sharing eight cores.
+That is still above the 10 CPU-minutes it should take, and the whole of `.ci/run` took 166.3,
+209.8 and 210.4 CPU-minutes (1998, 2546 and 2416 s of wall time) against its budget of 150. Both
+are open in `signoff/pending`, and the settings tried are in
 `doc/failures/wake-error-control.rst`.
 
 ## Ports
