@@ -23,5 +23,6 @@ set_output_delay -clock clk -min 0 [get_ports {rst valid}]
 set_max_delay -ignore_clock_latency -from [get_ports pd] 10
 set_false_path -hold -from [get_ports pd]
 
+# 5 % derate on cell and net delays, for the flow and for the timing at both corners
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

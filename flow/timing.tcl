@@ -9,10 +9,6 @@ set clock_tree_built 1
 source $::env(SEQUENCER_SDC)
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# 5 % on cell and net delays, as in the constraints
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
 set report [open $::env(REPORT) w]
 puts $report "liberty = [file tail $::env(LIBERTY)]"
 puts $report "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
