@@ -219,3 +219,13 @@ def test_agreement_of_the_ideal_loop(tmp_path, monkeypatch):
     assert found["agreement_pct"] == pytest.approx(abs(found["model_mean_code"] - 0.374) * 100)
     assert found["model_mean_code"] + found["model_window_term_pct"] / 100 == pytest.approx(0.37, abs=1e-9)
     assert found["cpu_s_blocks"] == 3.0
+
+
+def test_children_seconds_counts_a_finished_child():
+    import subprocess
+    import sys
+    from bealoop.table import children_seconds
+    before = children_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    spent = children_seconds() - before
+    assert 0 < spent < 30

@@ -5,14 +5,13 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import trim, wake
-from .table import MeasurementError, crossings, read_wrdata
+from .table import MeasurementError, children_seconds, crossings, read_wrdata
 from .wake import Y1_HOLD
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -283,10 +282,9 @@ def poles(folder, header, netlist, cpu, codes=(), search=True):
                 found[code] = pole_at(code)
         return found
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_seconds()
     found = trim.session(Path(folder), "trim", trim.deck(header, netlist), work)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu["trim"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu["trim"] = children_seconds() - before
     return found
 
 

@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import plots, spectrum
-from .table import MeasurementError
+from .table import MeasurementError, children_seconds
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model"
@@ -221,14 +220,14 @@ def write_samples(path, samples):
 # Simulation
 
 def _run(command, folder, log):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_seconds()
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = children_seconds() - before
     with open(log, "a") as handle:
         handle.write("$ " + " ".join(map(str, command)) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
         raise MeasurementError(f"{Path(command[0]).name} exited {done.returncode}; see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return seconds
 
 
 def build(folder, simulator):

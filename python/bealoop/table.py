@@ -1,6 +1,7 @@
-"""Reading ngspice wrdata tables."""
+"""Reading ngspice wrdata tables, and the CPU time of the simulators."""
 
 import math
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,12 @@ import numpy as np
 
 class MeasurementError(RuntimeError):
     """A simulator output that can't be measured: missing, garbled or too short."""
+
+
+def children_seconds():
+    """User and system CPU seconds of this process's children that have ended so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path, names):

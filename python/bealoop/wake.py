@@ -4,14 +4,13 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .table import MeasurementError, average, crossings, read_wrdata
+from .table import MeasurementError, average, children_seconds, crossings, read_wrdata
 
 COLUMNS = ["clk", "valid", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "par_vin", "par_tpd", "y1p", "y1n",
            "i_vdd", "i_refp", "i_refn", "i_cm", "v_vdd", "v_refp", "v_refn", "v_cm"]
@@ -151,14 +150,13 @@ def simulate(folder, name, text):
     """Run one deck in folder; its log, and the CPU seconds of the ngspice process."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_seconds()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = children_seconds() - before
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise MeasurementError(f"ngspice exited {done.returncode} on {name}.sp; see {folder / (name + '.log')}")
-    process = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return log, process
 
 
