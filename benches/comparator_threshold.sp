@@ -37,7 +37,7 @@ CT4 t4 0 50f
 CT5 t5 0 50f
 CT6 t6 0 50f
 
-* Signal pair at 1.15 V. Strobes at +2, -2 and +2 mV about vtest, then a ramp of 0.5 mV a strobe.
+* Signal pair at 1.15 V. Strobes at +2, -2 and +2 mV about vtest, then a ramp of 1 mV a strobe.
 BSIG vid 0 v = time < first_ramp ? {vtest} + (time < 20n ? 2m : (time < 40n ? -2m : 2m)) : {vref_diff} - span/2 + span*(time-first_ramp)/ramp_time
 ESP sig_p_src 0 vol = '1.15 + v(vid)/2'
 ESN sig_n_src 0 vol = '1.15 - v(vid)/2'
@@ -62,7 +62,11 @@ CD6 d6 0 30f
 .tran 0.05n {first_ramp + ramp_time}
 .control
 save v(d5) v(stb) v(vdd)
+* The ramp's figure is the strobe at which D5 first rises on the ramp, so the run stops there. D5
+* may be high from the strobes before the ramp; the ramp's first strobe, at 110 ns, clears it.
+stop when time > 130n when v(d5) > 1.4
 run
+delete all
 let period = 20e-9
 let ramp_time = 4000e-9
 let span = 200e-3
