@@ -294,6 +294,17 @@ def test_own_figures_pick_the_worst_in_both_orders():
     assert first["threshold_error_max_pct"] == pytest.approx(20 / (4 / 7 * 400) * 100)
 
 
+def test_unit_figures_pick_the_worst_of_each_dac():
+    first = c.unit_figures([0.0002, -0.0007, 0.0001], [0.0004, 0.0, -0.0003])
+    second = c.unit_figures([0.0001, -0.0007, 0.0002][::-1], [-0.0003, 0.0, 0.0004])
+    for figures in (first, second):
+        assert figures["dac_unit_error_max_pct"] == pytest.approx(0.07)
+        assert figures["dac_b_unit_error_max_pct"] == pytest.approx(0.04)
+        assert figures["unit_error_max_pct"] == pytest.approx(0.07)
+    with pytest.raises(ValueError):
+        c.unit_figures([], [0.1])
+
+
 def test_flatten_names_nested_numbers():
     pairs = dict(c.flatten({"int1": {"a": 0.3, "charge_error_fs": [[1e-4, None]]}, "corner": "tt",
                             "int2": {"poles_by_code": [None, 0.99]}, "figures": {"unit_error_max_pct": 0.05}}))

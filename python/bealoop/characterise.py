@@ -435,6 +435,16 @@ def units(folder, header, netlist, seed, cpu):
     return unit_errors(capacitance, "u"), unit_errors(capacitance, "b"), capacitance
 
 
+def unit_draws(folder, header, netlist, seed):
+    """The DAC unit errors of one seed alone, drawn as mismatch_draws draws them for the model."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+    errors, errors_b, _ = units(folder, Path(header).resolve(), Path(netlist).resolve(),
+                                SEED_STRIDE * seed + SEED_UNITS, cpu)
+    return {"seed": seed, "unit_errors": errors, "unit_errors_b": errors_b, "cpu_s": cpu}
+
+
 def mismatch_draws(folder, header, netlist, seed):
     """Comparator offsets, G's offset and the DAC unit errors of one seed."""
     folder = Path(folder)
@@ -497,18 +507,23 @@ def source_of(netlist):
     return "extracted core" if len(extracted) == 3 else "schematic"
 
 
+def unit_figures(errors, errors_b):
+    """Our own figures of the DAC units: the largest error of the input DAC, of DAC-B, and of both."""
+    return {
+        "dac_unit_error_max_pct": max(abs(value) for value in errors) * 100,
+        "dac_b_unit_error_max_pct": max(abs(value) for value in errors_b) * 100,
+        "unit_error_max_pct": max(abs(value) for value in errors + errors_b) * 100,
+    }
+
+
 def own_figures(params):
     offsets = params["quantizer"]["offsets_v"]
     nominal = nominal_thresholds()
     relative = [abs(offset / level) * 100 for offset, level in zip(offsets, nominal) if level]
-    units_all = params["int1"]["unit_errors"] + params["int2"]["unit_errors_b"]
     return {
         "comparator_offset_max_mv": max(abs(value) for value in offsets) * 1e3,
         "threshold_error_max_pct": max(relative),
-        "dac_unit_error_max_pct": max(abs(value) for value in params["int1"]["unit_errors"]) * 100,
-        "dac_b_unit_error_max_pct": max(abs(value) for value in params["int2"]["unit_errors_b"]) * 100,
-        "unit_error_max_pct": max(abs(value) for value in units_all) * 100,
-    }
+    } | unit_figures(params["int1"]["unit_errors"], params["int2"]["unit_errors_b"])
 
 
 def characterise(folder, header, netlist, seed=1, trim_code=None):
@@ -619,6 +634,7 @@ def main(argv=None):
     parser.add_argument("--trim-code", type=int)
     parser.add_argument("--dc-vin", type=float, help="only the DC figures at this input (FS units)")
     parser.add_argument("--mismatch-only", action="store_true", help="only the mismatch draws of the seed")
+    parser.add_argument("--units-only", action="store_true", help="only the DAC unit errors of the seed")
     arguments = parser.parse_args(argv)
     if not arguments.header or not arguments.netlist:
         print("characterise: give --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)", file=sys.stderr)
@@ -629,6 +645,9 @@ def main(argv=None):
             params["figures"] = own_figures({"quantizer": {"offsets_v": params["offsets_v"]},
                                              "int1": {"unit_errors": params["unit_errors"]},
                                              "int2": {"unit_errors_b": params["unit_errors_b"]}})
+        elif arguments.units_only:
+            params = unit_draws(arguments.dir, arguments.header, arguments.netlist, arguments.seed)
+            params["figures"] = unit_figures(params["unit_errors"], params["unit_errors_b"])
         elif arguments.dc_vin is not None:
             if arguments.trim_code is None:
                 print("characterise: --dc-vin needs --trim-code", file=sys.stderr)
