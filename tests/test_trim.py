@@ -3,7 +3,8 @@ import pytest
 from bealoop.table import MeasurementError
 import re
 
-from bealoop.trim import CENTRE_CODE, CODES, CYCLES, PERIOD, SAMPLE_IN_CYCLE, commands, deck, figures, parse, pole, search
+from bealoop.trim import (CENTRE_CODE, CODES, CYCLES, PERIOD, SAMPLE_IN_CYCLE, commands, deck, figures,
+                          mismatch_sample, parse, pole, search)
 
 
 def decay(value, pole_value, drift=0.0):
@@ -87,6 +88,28 @@ def test_figures_of_all_codes():
     assert result["pole_uncompensated"] == pytest.approx(0.69, abs=1e-9)
     assert result["pole_step_min"] == pytest.approx(0.006, abs=1e-9)
     assert result["pole_code7"] == pytest.approx(1.032, abs=1e-9)
+
+
+def test_figures_of_a_sample_leave_the_uncompensated_pole_out():
+    poles = {code: 0.99 + 0.006 * code for code in CODES}
+    runs = runs_for(poles)
+    del runs[(0, CENTRE_CODE, 1)], runs[(0, CENTRE_CODE, -1)]
+    result = figures(parse(log_of(runs)), uncompensated=False)
+    assert "pole_uncompensated" not in result
+    assert result["best_code"] == 2
+    with pytest.raises(MeasurementError, match="uncompensated"):
+        figures(parse(log_of(runs)))
+
+
+def test_mismatch_sample_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert mismatch_sample(header)
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    assert not mismatch_sample(header)
+    header.write_text("* tt\n.param MC_PR_SWITCH=0\n")
+    with pytest.raises(MeasurementError, match="MC_MM_SWITCH"):
+        mismatch_sample(header)
 
 
 def test_pole_falling_with_code_fails():

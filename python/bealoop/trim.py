@@ -208,7 +208,7 @@ def search(pole_at, centre=CENTRE_CODE, every=False):
     return poles
 
 
-def figures(runs, poles=None):
+def figures(runs, poles=None, uncompensated=True):
     """Best code, its pole error, the centre code's error, the uncompensated pole and the steps."""
     if poles is None:
         codes = sorted({code for compensated, code, sign in runs if compensated})
@@ -228,9 +228,18 @@ def figures(runs, poles=None):
         "best_code": best,
         "pole_error": errors[best],
         "pole_error_untrimmed": errors[CENTRE_CODE],
-        "pole_uncompensated": pole_of(runs, 0, CENTRE_CODE),
     }
+    if uncompensated:
+        result["pole_uncompensated"] = pole_of(runs, 0, CENTRE_CODE)
     return result
+
+
+def mismatch_sample(header):
+    """Whether the header turns the kit's mismatch on, as it does in a mismatch sample."""
+    found = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasurementError(f"the header sets MC_MM_SWITCH {len(found)} times, expected once")
+    return float(found[0]) != 0
 
 
 class Simulator:
@@ -316,8 +325,11 @@ def main(argv=None):
 
     try:
         poles = session(folder, "trim", deck(header, netlist), compensated)
-        session(folder, "trim_uncompensated", deck(header, netlist, compensated=False), uncompensated)
-        result = figures(parse("".join(text)), poles)
+        # The uncompensated pole is a row at the corners only, so a mismatch sample leaves it out.
+        corner_run = not mismatch_sample(header)
+        if corner_run:
+            session(folder, "trim_uncompensated", deck(header, netlist, compensated=False), uncompensated)
+        result = figures(parse("".join(text)), poles, uncompensated=corner_run)
     except MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
