@@ -69,7 +69,9 @@ CLV valid 0 20f
 * At chgtol 1e-13 the kit's flops miscounted at ff_hot; xmu 0.4 damps trapezoidal ringing on them.
 * Bypass skips the evaluation of a device whose terminal voltages moved less than the tolerances.
 .option reltol=2e-4 klu bypass=1 vntol=1e-5 abstol=1e-10 chgtol=3e-14 xmu=0.4
-.tran 0.5n 26.95u 0 10n
+* VALID rises at the ninth CLK edge, at 1.5625 us, and the window needs 128 more edges, the last at
+* 26.5630 us; the run stops 87 ns after it.
+.tran 0.5n 26.65u 0 10n
 .control
 set num_threads=1
 * in the order of the measurement's columns

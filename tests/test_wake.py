@@ -168,6 +168,18 @@ def test_deck_runs_both_releases_on_one_circuit():
     assert text.count("\nrusage ") == 2
 
 
+def test_deck_of_another_level_has_no_short_run():
+    text = deck(DECK.read_text(), "/h/header.spice", "/h/cells.spice", -0.6, -1, short=False)
+    assert ".param vin_fs=-0.6 pd_phase_ns=-1\n" in text
+    assert "wrdata wake.dat" in text and "wrdata short.dat" not in text
+    assert "stop when" not in text and "alter " not in text
+    assert text.count("\nrusage ") == 1
+    assert text.rstrip().endswith(".endc\n.end")
+    with pytest.raises(MeasurementError, match="short-run sections"):
+        deck(DECK.read_text().replace("* The short run on the same circuit", "* gone"), "h", "n", -0.6, -1,
+             short=False)
+
+
 def test_analysis_seconds_split_the_sum():
     log = "Transient analysis time = 600.5\nTransient iterations = 9\nTransient analysis time = 680.5\n"
     assert analysis_seconds(log) == pytest.approx((600.5, 80.0))
@@ -179,10 +191,16 @@ def test_analysis_seconds_that_fall_fail():
 
 
 def test_analysis_seconds_missing_or_garbled_fail():
-    with pytest.raises(MeasurementError, match="expected two"):
+    with pytest.raises(MeasurementError, match="expected 2"):
         analysis_seconds("Transient analysis time = 600\n")
-    with pytest.raises(MeasurementError, match="expected two"):
+    with pytest.raises(MeasurementError, match="expected 2"):
         analysis_seconds("Transient analysis time = 600\nTransient analysis time = six\n")
+    with pytest.raises(MeasurementError, match="expected 1"):
+        analysis_seconds("Transient analysis time = 600\nTransient analysis time = 680\n", runs=1)
+
+
+def test_analysis_seconds_of_the_long_run_alone():
+    assert analysis_seconds("Transient analysis time = 600.5\n", runs=1) == (600.5, None)
 
 
 def test_deck_without_its_parameter_line_fails():

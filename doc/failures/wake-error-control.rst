@@ -125,3 +125,32 @@ comparators' input pairs were enlarged (27,160 iterations at the deck's settings
 with abstol 1e-9 took 27,238 iterations, so the absolute tolerances do not bind. trtol 10 took
 23,524, but VALID rose at 0.78 us instead of 1.56 us, the same miscount of the kit's flops as at
 trtol 12.
+
+Looser truncation with time points forced at the clock edge
+-----------------------------------------------------------
+
+A fourth attempt separated the flops from the analog loop. In a 2.5 us run from the earliest
+release at ff_hot, at trtol 20, the counter's low bit rose at each rising CLK edge and fell again
+0.23 ns after the buffered clock fell, so VALID never rose. Two pulse sources on their own resistors
+put eight breakpoints 0.2 ns apart across the falling CLK edge, where ngspice restarts each time with
+backward Euler at a tenth of the gap. With them the counter counted right at trtol 20 (VALID at
+1.5633 us, against 1.5634 us at the deck's settings) in 19,954 iterations instead of 27,816, and in
+17,687 at chgtol 1e-13. Junction areas on the kit's cells (w times 0.29 um, in a copy outside the
+project) changed nothing at trtol 20.
+
+Whole 128-code runs at tt, made beside each other on a loaded machine, then showed that the loop
+itself needs the default truncation tolerance:
+
+============================  ==========  ==========  ==========  ==========================
+Run at tt                     m*, +0.37   m*, -0.6    m*, +0.6    Bubbles (+0.37, -0.6, +0.6)
+============================  ==========  ==========  ==========  ==========================
+deck (trtol 7, CI run)        0.370369    -0.600288   0.600481    0, 0, 0
+trtol 20, chgtol 3e-14        0.370329    -0.582032   0.604903    1, 1, 0
+trtol 20, chgtol 1e-13        0.374705    -0.576446   0.589220    29, 34, 30
+============================  ==========  ==========  ==========  ==========================
+
+At -0.6 of full scale m* moved by 1.8 % of full scale, eighteen times what we allow, so the
+breakpoints were not kept and the deck stays at the default trtol. The same holds for a bench of
+our own: a maximum step of 1 ns instead of 0.05 ns in the comparator threshold bench made D5 flip
+46.5 mV from the nominal threshold at ss_hot instead of 1.5 mV. That bench now stops at the flip
+instead, which halves its time with the same figures (1.495 mV at ss_hot, 8.495 mV at ff_hot).

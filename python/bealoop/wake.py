@@ -33,6 +33,11 @@ OWN_LEVELS = ("bealoop", "active_integrator", "trim_array")
 # releases PD 1 ns after the edge (the latest release) and stops once VALID passes 1.4 V, above half
 # VDD at every corner and below the lowest supply.
 EARLIEST = -1.0
+# The bench's own input level. The short run (valid_us) and the comparison with the model
+# (agreement_pct) are rows at this level only, so the runs at the two more levels, which the typical
+# corner alone makes, leave both out.
+LEVEL = 0.37
+SHORT_RUN = "* The short run on the same circuit"
 TRIM = re.compile(r"^\.param trim2=([01]) trim1=([01]) trim0=([01])\s*$", re.MULTILINE)
 # the first integrator's figures that the model takes from the blocks for the comparison
 MODEL_DC_FIGURES = ("a", "ota_gain", "feedback_factor", "charge_levels_fs", "charge_counts", "charge_error_fs")
@@ -110,8 +115,14 @@ def measure(columns, window=WINDOW):
     }
 
 
-def deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=None):
-    """The wake deck with the configuration's models and cells, set for one release and input."""
+def deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=None, short=True):
+    """The wake deck with the configuration's models and cells, set for one release and input,
+    with or without the short run after the 128-code run."""
+    if not short:
+        if text.count(SHORT_RUN) != 1:
+            raise MeasurementError(f"the wake deck has {text.count(SHORT_RUN)} short-run sections, expected one")
+        start, end = text.index(SHORT_RUN), text.index(".endc", text.index(SHORT_RUN))
+        text = text[:start] + text[end:]
     lines = []
     for line in text.splitlines():
         if line.startswith(".lib "):
@@ -133,14 +144,17 @@ def deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=None):
     return text
 
 
-def analysis_seconds(log):
-    """CPU seconds of the 128-code run and of the short run, from the two rusage reports of the log.
+def analysis_seconds(log, runs=2):
+    """CPU seconds of the 128-code run and of the short run, from the rusage reports of the log.
 
-    ngspice adds a circuit's figures up over its runs, so the second report holds both runs.
+    ngspice adds a circuit's figures up over its runs, so the second report holds both runs. A log
+    of the 128-code run alone (runs=1) gives None for the short run.
     """
     seconds = [float(value) for value in re.findall(r"^Transient analysis time = ([0-9.eE+-]+)", log, re.MULTILINE)]
-    if len(seconds) != 2:
-        raise MeasurementError(f"the log reports {len(seconds)} transient analysis times, expected two (long, then both)")
+    if len(seconds) != runs:
+        raise MeasurementError(f"the log reports {len(seconds)} transient analysis times, expected {runs}")
+    if runs == 1:
+        return seconds[0], None
     if seconds[1] < seconds[0]:
         raise MeasurementError("the second transient analysis time is below the first, so it is not the sum of both runs")
     return seconds[0], seconds[1] - seconds[0]
@@ -203,12 +217,15 @@ def agreement(folder, header, netlist, vin_fs, pd_phase_ns, code, transistors):
 
 def run(folder, header, netlist, vin_fs, pd_phase_ns, reltol=None):
     text = DECK.read_text()
-    log, process = simulate(folder, "wake", deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=reltol))
-    cpu_long, cpu_short = analysis_seconds(log)
-    figures = measure_short(read_wrdata(folder / "short.dat", COLUMNS))
+    full = abs(vin_fs - LEVEL) < 1e-9
+    log, process = simulate(folder, "wake", deck(text, header, netlist, vin_fs, pd_phase_ns, reltol=reltol, short=full))
+    cpu_long, cpu_short = analysis_seconds(log, runs=2 if full else 1)
+    figures = measure_short(read_wrdata(folder / "short.dat", COLUMNS)) if full else {}
     figures |= measure(read_wrdata(folder / "wake.dat", COLUMNS))
-    figures |= {"cpu_s_long": cpu_long, "cpu_s_short": cpu_short, "cpu_s_process": process}
-    figures |= agreement(folder, header, netlist, vin_fs, pd_phase_ns, trim_code(text), figures)
+    figures |= {"cpu_s_long": cpu_long, "cpu_s_process": process}
+    if full:
+        figures["cpu_s_short"] = cpu_short
+        figures |= agreement(folder, header, netlist, vin_fs, pd_phase_ns, trim_code(text), figures)
     return figures
 
 
@@ -217,7 +234,7 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vin-fs", type=float, default=float(os.environ.get("SIGNOFF_VIN_FS", 0.37)))
+    parser.add_argument("--vin-fs", type=float, default=float(os.environ.get("SIGNOFF_VIN_FS", LEVEL)))
     parser.add_argument("--pd-phase-ns", type=float, default=float(os.environ.get("SIGNOFF_PD_PHASE_NS", EARLIEST)))
     parser.add_argument("--reltol", type=float, default=os.environ.get("BEALOOP_WAKE_RELTOL"),
                         help="override the deck's reltol (also BEALOOP_WAKE_RELTOL, for runs through signoff)")

@@ -116,7 +116,7 @@ Longer records are make targets: `make wake-numerics` (m* against ten times tigh
 benches), `make logic` and `make flow` (the sequencer's testbench and its OpenROAD flow), and
 `make datasheet`, which redraws the datasheet's tables and plots from a sign-off run.
 
-The wake deck simulates the whole macro for 26.95 us (1,375 transistors, with the drawn blocks'
+The wake deck simulates the whole macro for 26.65 us (1,375 transistors, with the drawn blocks'
 fingers as separate devices), then makes the short run on the same circuit, and the wake command
 then simulates the blocks that set the model's DC figures and runs the model on the same case. In
 three clean-clone CI runs of the same circuit, which gave identical figures, a 128-code run took
