@@ -174,9 +174,16 @@ a block's own configuration.
        uncompensated deck once (82 to 154 CPU-seconds a corner became 68 to 99). The comparator
        threshold ramp is half as long. The wake deck bypasses devices that did not move, a third
        less CPU time, and makes its short run on the circuit of the 128-code run, which saves a
-       netlist expansion of about 40 s. A 128-code run still takes about 17 CPU-minutes on a
-       quiet machine and up to 30 on a busy one, which is open in ``signoff/pending`` after three
-       recorded attempts; the README gives the time of one run and of CI.
+       netlist expansion of about 40 s. The runs at -0.6 and +0.6 FS make the 128-code run
+       alone, since the short run and the model's agreement are rows at +0.37 FS only, and the deck
+       stops 87 ns after the last window edge. The comparator threshold bench stops at the strobe
+       where D5 flips, the DAC unit-error row reads a unit bench of its own (its planted fault
+       reruns in seconds instead of the whole model), and the trim bench's mismatch samples leave
+       out the uncompensated deck. A fourth attempt on the error control (looser truncation with
+       time points forced at the clock edge) moved m* by 1.8 % at -0.6 FS. A 128-code run still
+       takes about 17 CPU-minutes on a quiet machine and 22 to 24 on a slower one, which is open
+       in ``signoff/pending``; the note on the error control weighs the drawn blocks' fingers as
+       the remaining lever, and the README gives the time of one run and of CI.
      - CPU minutes printed by ``.ci/run``
    * - R3
      - 46 boost circuits held 460 of 1,436 transistors.

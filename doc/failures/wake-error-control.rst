@@ -154,3 +154,35 @@ breakpoints were not kept and the deck stays at the default trtol. The same hold
 our own: a maximum step of 1 ns instead of 0.05 ns in the comparator threshold bench made D5 flip
 46.5 mV from the nominal threshold at ss_hot instead of 1.5 mV. That bench now stops at the flip
 instead, which halves its time with the same figures (1.495 mV at ss_hot, 8.495 mV at ff_hot).
+
+The drawn blocks' fingers
+-------------------------
+
+The extraction gives each finger of a drawn device as a transistor of its own, so the OTA has 199
+transistors against 38 on its schematic (the input pair alone 40 fingers of 7 um), G 80 against 29
+and the passive integrator 264. Unlike the sequencer, the OTA and G move at every time point, and
+device bypass does not skip them. To weigh them, a copy of the extracted netlist outside the
+project had each group of parallel fingers (same nets, same W and L) merged into one device with
+the summed width, the finger count as nf and the summed junction areas. Each run is the first 5 us
+of the -0.6 FS deck at tt, made two at a time while other runs shared the machine. The
+second column counts the transistor lines of the cell netlist, sequencer and comparators included:
+
+=====================================  ===========  ==========  ===========  =====================
+Netlist                                transistors  iterations  time points  transient CPU-seconds
+=====================================  ===========  ==========  ===========  =====================
+extracted, as signoff gives it         957          57,487      10,885       194.8
+OTA's fingers merged                   826          58,070      11,064       164.1
+G's fingers merged                     907          57,392      10,950       177.7
+OTA, G and integrator merged           756          57,965      10,944       135.7
+=====================================  ===========  ==========  ===========  =====================
+
+The iterations and time points stay the same, so the cost follows the number of moving devices:
+each finger of the OTA or G costs about 0.12 to 0.18 % of the run. Merging every finger, which no
+layout can do, takes 30 % off; drawing the OTA's and G's large devices with half as many fingers of
+twice the width would take about 12 %. That is the remaining lever on the whole-circuit run, and it
+is a redesign, not a setting: the kit's transistor models are binned by finger width, and G's gain
+moved by several per cent when its devices were first split into fingers (see the note on G's
+finger bins), so each block's rows must be closed again at every corner after such a change. On the
+machine of these runs a whole 128-code run took 1,333 to 1,412 CPU-seconds, about a quarter more
+than on the machine of the earlier figures, so even that 12 % would not bring CI to its 150
+CPU-minutes here.

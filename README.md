@@ -64,7 +64,7 @@ of the row.
 | G common-mode loop phase margin | 49.9 deg | at least 45 deg | ff_hot | gain_loop | extracted G |
 | G bias start-up after PD falls | 598 ns | at most 780 ns | ss_cold | gain_startup | extracted G |
 | Comparator threshold error, 100 mV common-mode gap | 8.5 mV | at most 22.9 mV | ff_hot | comparator_threshold | schematic |
-| Largest DAC unit error, mismatch seed 1 | 0.028 % | at most 0.1 % | tt | model (unit bench) | schematic |
+| Largest DAC unit error, mismatch seed 1 | 0.028 % | at most 0.1 % | tt | units | schematic |
 | Bootstrap switch on-resistance at 0.9 / 1.3 V | 695 / 743 ohm | at most 2000 ohm | ss_cold | switches | schematic |
 | Plain PMOS at 1.3 V / NMOS at 0.5 V | 2524 / 1051 ohm | at most 4000 ohm | ss_cold | switches | schematic |
 | Saturation margin of the OTA / G | 126 / 338 mV | at least 50 mV | ss_cold | headroom_ota, headroom_gain | extracted OTA and G |
@@ -73,7 +73,7 @@ of the row.
 
 The agreement row is the difference of the two mean codes, which carries each run's window term
 (the change of y1 over the window, finding 14 of the design review). The difference of the
-trajectory-free means m* is printed beside it and was at most 0.057 % over the six runs.
+trajectory-free means m* is printed beside it, for the four corner runs at +0.37 FS.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
 (1.98 V, 125 C), with slow resistors and capacitors at ss and fast ones at ff. The crossings of
