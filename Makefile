@@ -7,9 +7,9 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup test wake wake-numerics trim pd clean sequencer layout plots
+.PHONY: all setup test wake wake-numerics trim pd clean sequencer layout extracted plots
 
-all: sequencer layout
+all: sequencer layout extracted
 
 # Python packages of the measurements and tests
 setup: build/setup.stamp
@@ -116,6 +116,23 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 build/layout/passive_integrator.gds: build/layout/trim_array.gds
+
+# The drawn blocks as the whole-circuit benches simulate them: the netlist that `signoff extract`
+# writes from each layout (capacitance only), with the parallel fingers of each device combined
+# into one instance, which ngspice evaluates once. signoff/bealoop.toml names these files, and
+# signoff matches them to the schematics.
+EXTRACTED := ota gain_stage passive_integrator
+
+extracted: $(EXTRACTED:%=build/extracted/%_fingers.spice)
+
+.PRECIOUS: build/extracted/%.spice
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	signoff extract signoff/$*.toml $* >build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
+	test -s $@
+
+build/extracted/%_fingers.spice: build/extracted/%.spice scripts/combine_fingers.py
+	$(PYTHON) scripts/combine_fingers.py $< -o $@
 
 # layout pictures for the datasheet
 plots: $(LAYOUTS:%=doc/layout/%.png)

@@ -180,10 +180,12 @@ a block's own configuration.
        where D5 flips, the DAC unit-error row reads a unit bench of its own (its planted fault
        reruns in seconds instead of the whole model), and the trim bench's mismatch samples leave
        out the uncompensated deck. A fourth attempt on the error control (looser truncation with
-       time points forced at the clock edge) moved m* by 1.8 % at -0.6 FS. A 128-code run still
-       takes about 17 CPU-minutes on a quiet machine and 22 to 24 on a slower one, which is open
-       in ``signoff/pending``; the note on the error control weighs the drawn blocks' fingers as
-       the remaining lever, and the README gives the time of one run and of CI.
+       time points forced at the clock edge) moved m* by 1.8 % at -0.6 FS. The benches now
+       simulate the drawn blocks' extraction with each device's parallel fingers combined into one
+       instance (``make extracted``), which signoff matches to the schematic: the OTA's 199
+       transistors become 75 instances, and a run costs about a quarter less with the same circuit
+       (within 0.01 mV at ten times tighter tolerance). The README gives the time of one run and
+       of CI, and ``signoff/pending`` what is still over.
      - CPU minutes printed by ``.ci/run``
    * - R3
      - 46 boost circuits held 460 of 1,436 transistors.

@@ -177,12 +177,31 @@ OTA, G and integrator merged           756          57,965      10,944       135
 =====================================  ===========  ==========  ===========  =====================
 
 The iterations and time points stay the same, so the cost follows the number of moving devices:
-each finger of the OTA or G costs about 0.12 to 0.18 % of the run. Merging every finger, which no
-layout can do, takes 30 % off; drawing the OTA's and G's large devices with half as many fingers of
-twice the width would take about 12 %. That is the remaining lever on the whole-circuit run, and it
-is a redesign, not a setting: the kit's transistor models are binned by finger width, and G's gain
-moved by several per cent when its devices were first split into fingers (see the note on G's
-finger bins), so each block's rows must be closed again at every corner after such a change. On the
-machine of these runs a whole 128-code run took 1,333 to 1,412 CPU-seconds, about a quarter more
-than on the machine of the earlier figures, so even that 12 % would not bring CI to its 150
-CPU-minutes here.
+each finger of the OTA or G costs about 0.12 to 0.18 % of the run. The fingers of one device are
+parallel, so they need not be evaluated one by one. ``make extracted`` takes the netlist that
+``signoff extract`` writes from each drawn layout and writes each group of parallel fingers (same
+model, W, L, gate, bulk and channel nets) as one instance with ``m`` equal to the finger count,
+which ngspice evaluates once and multiplies, and the kit's ``mult`` equal to it too, so that the
+mismatch of the instance is that of the fingers' whole gate area. Each channel net keeps the
+junction area and perimeter of its own stripes, and every parasitic capacitor is kept. Unlike the
+trial above, which summed the widths, the instance keeps a finger's W, because the kit scales
+its corner shift of the threshold with the instance's W, which in the layout is a finger's. The OTA
+becomes 75 instances, G 31 and the passive integrator 244. ``signoff/bealoop.toml`` names these
+files with ``extracted``, and signoff matches each to its schematic before any bench runs.
+
+Combining changes only the numerics. The first 1.2 us of the same deck, from the earliest release
+at tt, on both netlists at the deck's tolerance and at reltol 2e-5 (y1 in mV at the hold instants
+of the wake-up cycles):
+
+=================  ========  ========  ========  ==============
+Run                0.786 us  0.981 us  1.177 us  CPU-s (4 at once)
+=================  ========  ========  ========  ==============
+fingers, deck      -14.852   -17.873   -196.087  51.8
+combined, deck     -15.010   -28.745   -207.035  40.0
+fingers, tight     -23.031   -28.689   -206.921  97.5
+combined, tight    -23.029   -28.692   -206.931  66.6
+=================  ========  ========  ========  ==============
+
+At the tight tolerance the two netlists agree within 0.01 mV, so they are the same circuit; at
+the deck's tolerance each lands within 11 mV of it during the wake-up, before the window, and
+the window's figures are judged on m*, which the run at ten times tighter tolerance checks.

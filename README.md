@@ -27,7 +27,9 @@ Section III). A power-down pin stops the macro, and it wakes in under 2 us.
 
 The OTA, G and the passive integrator with its trim array are drawn (Magic Tcl scripts in
 `layout/`) and every row that contains them is simulated on their extracted layouts, with
-capacitance-only extraction. The other blocks are schematics with estimated wire loads. The
+capacitance-only extraction: the netlist that `signoff extract` writes, with the parallel fingers of
+each device combined into one instance (`make extracted`, `scripts/combine_fingers.py`), which
+signoff matches to the schematic before it simulates. The other blocks are schematics with estimated wire loads. The
 transistor figures come from ngspice 45 with the kit's models. The SNDR comes from the
 real-number SystemVerilog model in `model/`, whose parameters the model bench takes from
 transistor benches of the blocks at the same corner. The rows still open are listed in
@@ -116,8 +118,8 @@ Longer records are make targets: `make wake-numerics` (m* against ten times tigh
 benches), `make logic` and `make flow` (the sequencer's testbench and its OpenROAD flow), and
 `make datasheet`, which redraws the datasheet's tables and plots from a sign-off run.
 
-The wake deck simulates the whole macro for 26.65 us (1,375 transistors, with the drawn blocks'
-fingers as separate devices), then makes the short run on the same circuit, and the wake command
+The wake deck simulates the whole macro for 26.65 us (1,375 transistors in 1,182 instances, since
+the drawn blocks' parallel fingers are combined), then makes the short run on the same circuit, and the wake command
 then simulates the blocks that set the model's DC figures and runs the model on the same case. In
 three clean-clone CI runs of the same circuit, which gave identical figures, a 128-code run took
 1027 to 1220 CPU-seconds on a quiet host and up to 1510 on busier ones (17 to 25 minutes), its
