@@ -183,8 +183,9 @@ a block's own configuration.
        time points forced at the clock edge) moved m* by 1.8 % at -0.6 FS. The benches now
        simulate the drawn blocks' extraction with each device's parallel fingers combined into one
        instance (``make extracted``), which signoff matches to the schematic: the OTA's 199
-       transistors become 75 instances, and a run costs about a quarter less with the same circuit
-       (within 0.01 mV at ten times tighter tolerance). The README gives the time of one run and
+       transistors become 75 instances, and the three 128-code runs at tt took 1,186 to 1,209
+       CPU-seconds instead of 1,333 to 1,412 with the same figures (the two netlists agree within
+       0.01 mV at ten times tighter tolerance). The README gives the time of one run and
        of CI, and ``signoff/pending`` what is still over.
      - CPU minutes printed by ``.ci/run``
    * - R3
