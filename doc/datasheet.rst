@@ -119,7 +119,7 @@ Electrical characteristics
 The table below holds every row of the main sign-off configuration with its figure at each
 corner (a range where the row runs mismatch samples or more input levels there), from
 ``signoff run signoff/bealoop.toml`` in the CI run of ``.ci/run`` on a clean clone of the commit
-that added the model. The source column says whether a figure comes from the model, a schematic,
+that combined the drawn blocks' parallel fingers. The source column says whether a figure comes from the model, a schematic,
 the extracted layout of the OTA, G and the passive integrator with the other blocks as schematics
 (the extracted core), or the RTL. An empty cell is a corner that the row does not run.
 
@@ -187,7 +187,7 @@ tone at 17.7 kHz, Blackman-Harris window). SNDR against the input level comes fr
 
 .. include:: datasheet/level.rst
 
-SNDR peaks at 76.6 dB near -3 dBFS and collapses at 0 dBFS, where the loop overloads. A DC
+SNDR peaks at 76.5 dB near -2 dBFS and collapses at 0 dBFS, where the loop overloads. A DC
 input must stay within 0.57 of full scale.
 
 The comparator offsets and DAC unit errors are a draw of each part. ``make seed-spread`` runs the
