@@ -162,8 +162,8 @@ a block's own configuration.
      - The mean code moved with Newton's tolerance (-1.51 % at reltol 1e-3, +0.054 % at 1e-4).
      - breaks the mean-code row
      - The wake deck runs at reltol 2e-4 and chgtol 3e-14 with trapezoidal integration damped by
-       xmu 0.4, and with device bypass. Against reltol 2e-5, m* moved by 0.013 % at tt and
-       0.001 % at ff_hot (extracted core, trim code 3). The settings tried are compared in the
+       xmu 0.4, and with device bypass. Against reltol 2e-5, m* moved by 0.016 % at tt and
+       0.002 % at ff_hot (extracted core with its fingers combined, trim code 3). The settings tried are compared in the
        note on the whole-circuit run's error control.
      - ``make wake-numerics`` at tt and ff_hot, m* within 0.1 % of full scale
    * - R2

@@ -205,3 +205,15 @@ combined, tight    -23.029   -28.692   -206.931  66.6
 At the tight tolerance the two netlists agree within 0.01 mV, so they are the same circuit; at
 the deck's tolerance each lands within 11 mV of it during the wake-up, before the window, and
 the window's figures are judged on m*, which the run at ten times tighter tolerance checks.
+
+``make wake-numerics`` on the combined netlist, trim code 3, the two corners of each tolerance run
+side by side:
+
+=======  ============  ============  ==========  =============================
+Corner   m*, deck      m*, tight     Difference  CPU-seconds, deck and tight
+=======  ============  ============  ==========  =============================
+tt       0.37043       0.37026       0.016 %     943 and 2117
+ff_hot   0.37005       0.37002       0.002 %     883 and 1825
+=======  ============  ============  ==========  =============================
+
+The mean codes were 0.37054 in all four runs, and no run had a bubble.

@@ -39,29 +39,28 @@ transistor benches of the blocks at the same corner. The rows still open are lis
 every other block from its schematic. signoff's own table calls every figure "on the schematic";
 the runs' netlists hold the extracted subcircuits. The figures below come from
 `signoff run signoff/bealoop.toml` in the CI run of `.ci/run` on a clean clone of the commit that
-added the model, and the last CI run gave the same figures. "Worst" is the worst corner or sample
-of the row.
+combined the drawn blocks' parallel fingers. "Worst" is the worst corner or sample of the row.
 
 | Row | Worst | Limit | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Model SNDR, -6 dBFS, 80 kHz | 72.2 dB (72.2 to 74.1) | at least 70 dB | ss_hot | model | model, parameters from the extracted core |
-| Model SNDR at tt (stretch) | 73.4 dB | at least 74 dB, unmet | tt | model | model, parameters from the extracted core |
-| Model against transistors, mean of 128 codes | 0.446 % (m* 0.057 %) | at most 0.5 % | tt | wake, whole circuit and model | extracted core and model |
+| Model SNDR, -6 dBFS, 80 kHz | 71.9 dB (71.9 to 73.3) | at least 70 dB | ss_hot | model | model, parameters from the extracted core |
+| Model SNDR at tt (stretch) | 73.3 dB | at least 74 dB, unmet | tt | model | model, parameters from the extracted core |
+| Model against transistors, mean of 128 codes | 0.223 % (m* 0.048 %) | at most 0.5 % | ss_cold | wake, whole circuit and model | extracted core and model |
 | PD release to VALID | 1.562 us | at most 2 us | ss_cold | wake, whole circuit | extracted core |
-| Mean of 128 codes at +0.37 FS, earliest release | 0.277 % | at most 1 % | ss_hot | wake, whole circuit | extracted core |
+| Mean of 128 codes at +0.37 FS, earliest release | 0.054 % | at most 1 % | every corner | wake, whole circuit | extracted core |
 | Mean of 128 codes at -0.6 and +0.6 FS, earliest release | 0.045 % | at most 1 % | tt, -0.6 and +0.6 | wake, whole circuit | extracted core |
 | Thermometer bubbles in the 128 codes | 0 | 0 | every run | wake, whole circuit | extracted core |
 | Power while converting | 1.27 mW | at most 2.5 mW | tt | wake, whole circuit | extracted core |
 | Supply current under PD, CLK running | 1.35 uA | at most 10 uA | ff_hot | pd, whole circuit | extracted core |
 | Pole distance from z = 1, best of 8 codes | 0.0028 | at most 0.005 | ss_hot | trim | extracted integrator and G |
-| Same, every mismatch sample | 0.0022 | at most 0.005 | tt, sample 4 of 8 | trim | extracted integrator and G |
-| Best trim code | 3 to 6 (2 to 3 over 8 samples) | 1 to 6 | ss_hot | trim | extracted integrator and G |
+| Same, every mismatch sample | 0.0026 | at most 0.005 | tt, sample 2 of 8 | trim | extracted integrator and G |
+| Best trim code | 3 to 6 (2 to 4 over 8 samples) | 1 to 6 | ss_hot | trim | extracted integrator and G |
 | Pole distance at the design-centre code 3 | 0.0157 | reported | ss_hot | trim | extracted integrator and G |
 | Pole with Cf fed from the ladder centre | 0.658 to 0.659 | 0.6 to 0.75 | every corner | trim | extracted integrator and G |
 | OTA phase margin, worse phase | 69.9 deg | at least 55 deg | tt | ota_loop | extracted OTA |
 | OTA common-mode loop phase margin | 89.2 deg | at least 45 deg | ss_hot | ota_loop | extracted OTA |
 | OTA settling to 0.1 % (stretch) | 45.0 ns | at most 70 ns | ss_cold | ota_settle | extracted OTA |
-| OTA offset, 3 sigma of 10 samples | 1.99 mV | at most 4 mV | ss_cold | ota_offset | extracted OTA |
+| OTA offset, 3 sigma of 10 samples | 2.00 mV | at most 4 mV | ss_cold | ota_offset | extracted OTA |
 | G gain | 8.94 (8.94 to 9.55) | 8.742 to 9.858 | ss_hot | gain_loop | extracted G |
 | G common-mode loop phase margin | 49.9 deg | at least 45 deg | ff_hot | gain_loop | extracted G |
 | G bias start-up after PD falls | 598 ns | at most 780 ns | ss_cold | gain_startup | extracted G |
@@ -121,13 +120,16 @@ benches), `make logic` and `make flow` (the sequencer's testbench and its OpenRO
 The wake deck simulates the whole macro for 26.65 us (1,375 transistors in 1,182 instances, since
 the drawn blocks' parallel fingers are combined), then makes the short run on the same circuit, and the wake command
 then simulates the blocks that set the model's DC figures and runs the model on the same case. In
-three clean-clone CI runs of the same circuit, which gave identical figures, a 128-code run took
-1027 to 1220 CPU-seconds on a quiet host and up to 1510 on busier ones (17 to 25 minutes), its
-short run 43 to 95 and the block benches 78 to 140, with the six commands sharing eight cores.
-That is still above the 10 CPU-minutes it should take, and the whole of `.ci/run` took 166.3,
-209.8 and 210.4 CPU-minutes (1998, 2546 and 2416 s of wall time) against its budget of 150. Both
-are open in `signoff/pending`, and the settings tried are in
-`doc/failures/wake-error-control.rst`.
+the clean-clone CI run of the results table, with the six wake commands and the other benches
+sharing eight cores, a 128-code run took 883 to 1110 CPU-seconds (15 to 19 minutes), its short run
+41 to 52 and the block benches 64 to 80. One run alone (`make wake`, tt, nothing else running on
+an eight-core host) took 1129 CPU-seconds for 58,183 time points, its short run 45 and the block
+benches 59; the same case took 943 CPU-seconds in `make wake-numerics` on another day, so the
+figure moves by about a fifth with the host. Either is above the 10 CPU-minutes a run should take,
+which is open in `signoff/pending`; the settings tried and the combined fingers are in
+`doc/failures/wake-error-control.rst`. The whole of `.ci/run` took 148.3 CPU-minutes against its
+budget of 150, in 1597 s of wall time; the CI runs before the fingers were combined took 166 to
+210 CPU-minutes.
 
 ## Ports
 
