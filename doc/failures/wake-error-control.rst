@@ -217,3 +217,38 @@ ff_hot   0.37005       0.37002       0.002 %     883 and 1825
 =======  ============  ============  ==========  =============================
 
 The mean codes were 0.37054 in all four runs, and no run had a bubble.
+
+CPU time of CI and the host
+---------------------------
+
+Two clean-clone runs of ``.ci/run`` on the same eight-core host kind, with the same circuit and
+the same figures, printed 148.3 and 212.7 CPU-minutes against the budget of 150 (1597 and 2217 s
+of wall time). For the second, a copy of ``.ci/run`` outside the project printed the shell's
+``times`` after each stage: ``make all`` took 0.25 CPU-minutes, ``make test`` 0.7, ``signoff run``
+of the main configuration 207.5 and the four block configurations 3.1 together. The six wake
+commands took 160.1 of the 207.5 (128-code runs of 1,385 to 1,612 CPU-seconds, against 883 to
+1,110 in the first run).
+
+The same tt run alone on the host of the second run (``make wake``) took 1,129 CPU-seconds for
+the same 304,691 Newton iterations that took 1,594 inside CI. The first 2.5 us of the tt deck,
+27,817 iterations each time, took:
+
+============================  ===================
+Copies running at once        CPU-seconds, each
+============================  ===================
+1                             84.6
+4                             101.9 to 102.3
+8                             114.9 to 116.3
+============================  ===================
+
+So a run's CPU time grows by more than a third when the host's eight cores are all busy, and the
+same load cost about half as much again on the second host as on the first (883 to 1,110 against
+1,385 to 1,612 CPU-seconds a 128-code run). The other benches at tt, run through ``signoff sim`` one
+bench at a time, some of them beside up to three other simulations (user CPU-seconds): model 190
+(its first-integrator bench 80, its trim search 62, its comparator mismatch runs 27), trim with its
+8 mismatch samples 943 (its nine runs at once), comparator_threshold 59, flow 57, pd 23, and 10 or
+less for each of the rest. At the second host's speed the six 128-code runs alone come to about 113
+CPU-minutes, and the rest of ``.ci/run`` to some 45 to 50, so the budget is held only on a quiet,
+fast host. A trim session spends 7.3 CPU-seconds loading the deck and 3.5 on each reset that a new
+code or start sign needs; doing without the resets would save about 3 CPU-minutes in CI, which does
+not change this.

@@ -118,18 +118,22 @@ benches), `make logic` and `make flow` (the sequencer's testbench and its OpenRO
 `make datasheet`, which redraws the datasheet's tables and plots from a sign-off run.
 
 The wake deck simulates the whole macro for 26.65 us (1,375 transistors in 1,182 instances, since
-the drawn blocks' parallel fingers are combined), then makes the short run on the same circuit, and the wake command
-then simulates the blocks that set the model's DC figures and runs the model on the same case. In
-the clean-clone CI run of the results table, with the six wake commands and the other benches
-sharing eight cores, a 128-code run took 883 to 1110 CPU-seconds (15 to 19 minutes), its short run
-41 to 52 and the block benches 64 to 80. One run alone (`make wake`, tt, nothing else running on
-an eight-core host) took 1129 CPU-seconds for 58,183 time points, its short run 45 and the block
-benches 59; the same case took 943 CPU-seconds in `make wake-numerics` on another day, so the
-figure moves by about a fifth with the host. Either is above the 10 CPU-minutes a run should take,
-which is open in `signoff/pending`; the settings tried and the combined fingers are in
-`doc/failures/wake-error-control.rst`. The whole of `.ci/run` took 148.3 CPU-minutes against its
-budget of 150, in 1597 s of wall time; the CI runs before the fingers were combined took 166 to
-210 CPU-minutes.
+the drawn blocks' parallel fingers are combined), then makes the short run on the same circuit, and
+the wake command then simulates the blocks that set the model's DC figures and runs the model on
+the same case. Its CPU time follows the host and how many runs share it. Two clean-clone CI runs
+of the same circuit, which gave the same figures, on an eight-core host:
+
+| CI run | 128-code run, CPU-s | `.ci/run`, CPU-minutes (budget 150) | Wall time |
+|---|---|---|---|
+| earlier | 883 to 1110 | 148.3 | 1597 s |
+| later, printing the CPU time after each stage | 1385 to 1612 | 212.7 | 2217 s |
+
+In the later run the six wake commands took 160.1 of the 212.7 CPU-minutes. One run alone on the
+host of the later run (`make wake`, tt, nothing else running) took 1129 CPU-seconds for the same
+304,691 Newton iterations that took 1594 inside CI, its short run 45 and the block benches 59.
+Every figure is above the 10 CPU-minutes a run should take, and the budget of `.ci/run` is not
+held with any margin; both are open in `signoff/pending`. The settings tried, the combined fingers
+and the CPU time of each bench are in `doc/failures/wake-error-control.rst`.
 
 ## Ports
 
