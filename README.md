@@ -120,19 +120,20 @@ benches), `make logic` and `make flow` (the sequencer's testbench and its OpenRO
 The wake deck simulates the whole macro for 26.65 us (1,375 transistors in 1,182 instances, since
 the drawn blocks' parallel fingers are combined), then makes the short run on the same circuit, and
 the wake command then simulates the blocks that set the model's DC figures and runs the model on
-the same case. Its CPU time follows the host and how many runs share it. Two clean-clone CI runs
+the same case. Its CPU time follows the host and how many runs share it. Three clean-clone CI runs
 of the same circuit, which gave the same figures, on an eight-core host:
 
 | CI run | 128-code run, CPU-s | `.ci/run`, CPU-minutes (budget 150) | Wall time |
 |---|---|---|---|
 | earlier | 883 to 1110 | 148.3 | 1597 s |
 | later, printing the CPU time after each stage | 1385 to 1612 | 212.7 | 2217 s |
+| last, of the commit that named the model's full scales | 1007 to 1217 | 153.2 | 1566 s |
 
 In the later run the six wake commands took 160.1 of the 212.7 CPU-minutes. One run alone on the
 host of the later run (`make wake`, tt, nothing else running) took 1129 CPU-seconds for the same
 304,691 Newton iterations that took 1594 inside CI, its short run 45 and the block benches 59.
-Every figure is above the 10 CPU-minutes a run should take, and the budget of `.ci/run` is not
-held with any margin; both are open in `signoff/pending`. The settings tried, the combined fingers
+Every figure is above the 10 CPU-minutes a run should take, and the budget of `.ci/run` was held
+in one run of three; both are open in `signoff/pending`. The settings tried, the combined fingers
 and the CPU time of each bench are in `doc/failures/wake-error-control.rst`.
 
 ## Ports
