@@ -12,12 +12,11 @@ import numpy as np
 
 from . import trim, wake
 from .table import MeasurementError, children_seconds, crossings, read_wrdata
-from .wake import Y1_HOLD
+from .wake import FULL_SCALE, Y1_HOLD
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "model"
 PERIOD = trim.PERIOD
-FULL_SCALE = 0.8
 QUANTIZER_FULL_SCALE = 0.4
 LEVELS = 7
 A_NOMINAL = 0.3

@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from . import plots, spectrum
+from .characterise import QUANTIZER_FULL_SCALE
 from .table import MeasurementError, children_seconds
+from .wake import FULL_SCALE
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model"
@@ -24,9 +26,6 @@ SIMULATORS = ("icarus", "verilator")
 
 UNITS = 7
 COUNTS = 8
-# differential full scale of the input, and of the quantizer where the parameter file gives none
-FULL_SCALE_V = 0.8
-QUANTIZER_FULL_SCALE_V = 0.4
 MAX_CHARGE_LEVELS = 8
 # stands for an ideal OTA where the parameter file gives null
 IDEAL = 1.0e30
@@ -74,7 +73,7 @@ def nominal_params():
                  "charge_counts": [0, 7], "charge_error_fs": [[0.0, 0.0]], "unit_errors": zeros},
         "int2": {"alpha": 0.18, "b": 0.6, "pole": 1.0, "unit_errors_b": zeros},
         "gain": {"g": 9.3, "offset_v": 0.0},
-        "quantizer": {"full_scale_v": QUANTIZER_FULL_SCALE_V, "offsets_v": zeros},
+        "quantizer": {"full_scale_v": QUANTIZER_FULL_SCALE, "offsets_v": zeros},
         "noise": {"input_rms_fs": 0.0, "estimate": "none", "terms": {}},
         "seeds": {"mismatch": 0, "noise": 1},
     }
@@ -108,7 +107,7 @@ def check_params(params):
         _number(gain["g"], "gain.g")
         _number(gain.get("offset_v", 0.0), "gain.offset_v")
         _number(gain.get("offset_systematic_v", 0.0), "gain.offset_systematic_v")
-        _number(quantizer.get("full_scale_v", QUANTIZER_FULL_SCALE_V), "quantizer.full_scale_v")
+        _number(quantizer.get("full_scale_v", QUANTIZER_FULL_SCALE), "quantizer.full_scale_v")
         _vector(quantizer.get("offsets_v"), "quantizer.offsets_v")
         _number(params.get("noise", {}).get("input_rms_fs", 0.0), "noise.input_rms_fs")
     except (KeyError, TypeError, AttributeError) as error:
@@ -178,7 +177,7 @@ def include_text(params, cycles, release_cycle, release_phase_ns):
         "POLE": int2["pole"],
         "G": gain["g"],
         "G_OFFSET_V": gain.get("offset_v", 0.0) + gain.get("offset_systematic_v", 0.0),
-        "QUANTIZER_FULL_SCALE_V": quantizer.get("full_scale_v", QUANTIZER_FULL_SCALE_V),
+        "QUANTIZER_FULL_SCALE_V": quantizer.get("full_scale_v", QUANTIZER_FULL_SCALE),
     }
     packed = {
         "UNIT_ERRORS": _packed(_vector(int1.get("unit_errors"), "int1.unit_errors"), UNITS),
@@ -352,7 +351,7 @@ def tone_run(params, folder, simulator="icarus", level_dbfs=TONE_LEVEL_DBFS, noi
     codes, _, _ = window(result, length)
     start = first_valid(result) - 1
     figures = spectrum.sndr(codes, tone_bin, length=length)
-    k = params["gain"]["g"] * FULL_SCALE_V / params["quantizer"].get("full_scale_v", QUANTIZER_FULL_SCALE_V)
+    k = params["gain"]["g"] * FULL_SCALE / params["quantizer"].get("full_scale_v", QUANTIZER_FULL_SCALE)
     figures |= {
         "y1_peak_fs": float(np.max(np.abs(result["y1"][start:start + length]))),
         "quantizer_input_peak": float(np.max(np.abs(k * result["y2"][start:start + length]))),
