@@ -29,9 +29,8 @@ XLAD vdd 0 vrefp vcm pd pdb t0 t1 t2 t3 t4 t5 t6 ladder
 VINP inp 0 dc 1.3 ac 0.5
 VINN inn 0 dc 1.3 ac -0.5 
 
-* The CMFB loop runs inside the block, so the probe sits in series with the reference input.
-* With matched sense and reference devices, the loop gain is T = H / (1 - H), H being vocm / vcmref.
-VPROBE t3 vcmref dc 0 ac 1
+* Probe in series with the reference input, for the H / (1 - H) estimate only
+VPROBE t3 vcmref dc 0 ac 0
 
 XG vddg 0 inp inn outp outn vcmref ibg pd pdb gain_stage
 
@@ -52,15 +51,44 @@ CD4 d4 0 30f
 CD5 d5 0 30f
 CD6 d6 0 30f
 
+* replicas of the controlled loads
+* They copy the terminal voltages of XMLP1, with the gate 1 mV above and below PB, because the
+* extracted netlist renumbers devices. The BSIM gm of the kit's pfet is about 0.5 % above its
+* terminal transconductance, which the source and drain resistance lowers, and at a loop gain of
+* several hundred that error alone lifted T by 5 dB at low frequency; the difference of the
+* replicas' currents has it right. Their source is a copy of VDDG, so that G's supply current
+* leaves them out.
+ERS rs 0 vddg 0 1
+ERG rg 0 xg.pb 0 1
+VGU rgu rg 1m
+VGD rgd rg -1m
+ERDU rdu 0 outp 0 1
+ERDD rdd 0 outp 0 1
+XRLU rdu rgu rs rs sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XMLP1
+XRLD rdd rgd rs rs sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XMLP1
+
+* common-mode loop, broken at the transconductance of the controlled loads
+* The current that PB sets in XMLP1 and XMLN1 is cancelled and replaced by one set by VCT. The
+* cancelling sources see only the ac part of PB, so the operating point keeps its loop.
+VCT cmt 0 dc 0 ac 0
+EAC ac 0 xg.pb 0 1
+CAC ac hp 1
+RAC hp 0 1k
+GCXP 0 outp hp 0 0
+GCXN 0 outn hp 0 0
+GTXP outp 0 cmt 0 0
+GTXN outn 0 cmt 0 0
+
 .control
 op
 let vocm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(t3))
 let supply_ua = -1e6 * i(VDDG)
 echo "vocm_error_mv = $&vocm_error_mv"
 echo "gain_supply_ua = $&supply_ua"
+let gm_load = (i(ERDD) - i(ERDU)) / 2m
+set gml = $&gm_load
 
 * differential response
-alter VPROBE ac = 0
 ac dec 20 1k 1g
 let gd = v(outp) - v(outn)
 meas ac gain find vm(gd) at=1k
@@ -69,20 +97,44 @@ meas ac bw_hz when gmag = 'gain/sqrt(2)' fall=1
 let bw_mhz = bw_hz / 1e6
 echo "bw_mhz = $&bw_mhz"
 
-* common-mode loop
-alter VPROBE ac = 1
+* common-mode return ratio, T = -v(pb) / v(cmt)
 alter VINP ac = 0
 alter VINN ac = 0
+alter GCXP gain = $gml
+alter GCXN gain = $gml
+alter GTXP gain = $gml
+alter GTXN gain = $gml
+alter VCT acmag = 1
 ac dec 40 1k 10g
-let h = ((v(outp) + v(outn)) / 2) / v(vcmref)
-let t = h / (1 - h)
+* The phase is wrapped into -180 to +180 degrees, so that a turn of the unwrapped phase below
+* the crossover can't shift the margin.
+let t = -v(xg.pb)
 let tmag = vm(t)
-let tph = 180 / pi * cph(t)
-meas ac cmfb_ugf_hz when tmag = 1 fall=1
-meas ac cmfb_phase find tph when tmag = 1 fall=1
-let cmfb_phase_margin_deg = 180 + cmfb_phase
+let tph = 180 / pi * ph(t)
+let tphw = tph - 360 * floor((tph + 180) / 360)
+meas ac cmfb_ugf_hz when tmag = 1 fall=last
+meas ac cmfb_phase find tphw at=cmfb_ugf_hz
+meas ac cmfb_dc_gain_db find vdb(t) at=1k
+let cmfb_phase_margin_deg = 180 - abs(cmfb_phase)
 echo "cmfb_phase_margin_deg = $&cmfb_phase_margin_deg"
 let cmfb_ugf_mhz = cmfb_ugf_hz / 1e6
 echo "cmfb_ugf_mhz = $&cmfb_ugf_mhz"
+
+* old estimate through the reference input, which assumes matched sense and reference paths
+alter GCXP gain = 0
+alter GCXN gain = 0
+alter GTXP gain = 0
+alter GTXN gain = 0
+alter VCT acmag = 0
+alter VPROBE acmag = 1
+ac dec 40 1k 10g
+let h = ((v(outp) + v(outn)) / 2) / v(vcmref)
+let tp = h / (1 - h)
+let tpmag = vm(tp)
+let tpph = 180 / pi * cph(tp)
+meas ac probe_ugf_hz when tpmag = 1 fall=1
+meas ac probe_phase find tpph when tpmag = 1 fall=1
+let cmfb_probe_phase_margin_deg = 180 + probe_phase
+echo "cmfb_probe_phase_margin_deg = $&cmfb_probe_phase_margin_deg"
 .endc
 .end
