@@ -64,8 +64,8 @@ VGU rgu rg 1m
 VGD rgd rg -1m
 ERDU rdu 0 outp 0 1
 ERDD rdd 0 outp 0 1
-XRLU rdu rgu rs rs sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XMLP1
-XRLD rdd rgd rs rs sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XMLP1
+XRLU rdu rgu rs rs sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP1
+XRLD rdd rgd rs rs sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP1
 
 * common-mode loop, broken at the transconductance of the controlled loads
 * The current that PB sets in XMLP1 and XMLN1 is cancelled and replaced by one set by VCT. The

@@ -33,8 +33,8 @@ VINN inn 0 1.3
 * control section, and these copies take their place with their gates on PBL, a net of the deck.
 * The loop is then split between PB and PBL, which a schematic run can reach by device name.
 XG vddg 0 inp inn outp outn t3 ibg pd pdb gain_stage
-XLP1 outp pbl vddg vddg sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XMLP1
-XLN1 outn pbl vddg vddg sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XMLN1
+XLP1 outp pbl vddg vddg sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP1
+XLN1 outn pbl vddg vddg sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLN1
 
 * injection between the CMFB diode (return) and the load gates (forward)
 VINJ xg.pb pbl dc 0 ac 0

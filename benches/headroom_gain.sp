@@ -35,11 +35,11 @@ XRTP rdtp rgt 0 0 sky130_fd_pr__nfet_01v8 W=37 L=1 nf=5 ad=6.438 as=6.438 pd=46.
 EDTN rdtn 0 xg.sn 0 1
 XRTN rdtn rgt 0 0 sky130_fd_pr__nfet_01v8 W=37 L=1 nf=5 ad=6.438 as=6.438 pd=46.14 ps=46.14
 EGL rgl 0 xg.nk 0 1
-XRLP0 rd2 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=93 L=2 nf=12 ad=13.485 as=26.97 pd=96.48 ps=192.96
-XRLN0 rd1 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=93 L=2 nf=12 ad=13.485 as=26.97 pd=96.48 ps=192.96
+XRLP0 rd2 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=124.2 L=2 nf=12 ad=18.009 as=36.018 pd=127.68 ps=255.36
+XRLN0 rd1 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=124.2 L=2 nf=12 ad=18.009 as=36.018 pd=127.68 ps=255.36
 EGC rgc 0 xg.pb 0 1
-XRLP1 rd2 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XRLN1 rd1 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XRLP1 rd2 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLN1 rd1 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 op

@@ -49,7 +49,7 @@ proc place {name device x y args} {
 # Device bars are metal2, stubs metal3 (vertical) and tracks metal4 (horizontal).
 set pitch 0.8
 set order(A) {XB XP XN OUTP OUTN RB1 CM SP SN VSS CT INN}
-set order(B) {INP VCMREF PD OUTP OUTN NB CD PB NA NK KICK IB PDB VDD}
+set order(B) {INP VCMREF PD OUTP OUTN NB CD PB NA NK VCAS KICK IB PDB VDD}
 set base(A) 6.2
 set base(B) 29.6
 proc track {channel net} {
@@ -182,11 +182,11 @@ proc ring {diff contact x1 y1 x2 y2} {
 }
 
 
-# resistor array: 75 columns of one unit, loads and degeneration interleaved
+# resistor array: 48 columns of one unit, loads and degeneration interleaved
 set rpitch 1.89
 set runit 3.26
-place rarray sky130_fd_pr__res_high_po_1p41 0 0 w 1.41 l $runit nx 75
-proc col {k} { global rpitch; return [expr {($k - 37) * $rpitch}] }
+place rarray sky130_fd_pr__res_high_po_1p41 0 0 w 1.41 l $runit nx 48
+proc col {k} { global rpitch; return [expr {($k - 23.5) * $rpitch}] }
 set padtop 2.63
 set padbottom -2.63
 
@@ -209,36 +209,39 @@ proc rpin {k end net} {
     stub [col $k] $y $net A
 }
 
-chain 1 6
-chain 7 21
-chain 22 35
-chain 36 38
-chain 39 53
-chain 54 67
-chain 68 73
-jumper 73 $padtop
-foreach k {0 74} {
+chain 1 2
+chain 3 11
+chain 12 20
+chain 21 23
+chain 24 26
+chain 27 35
+chain 36 44
+chain 45 46
+jumper 46 $padtop
+foreach k {0 47} {
     rect m1 [expr {[col $k] - 0.4}] $padbottom [expr {[col $k] + 0.4}] $padtop
     rpin $k top VSS
 }
 rpin 1 top RB1
-rpin 6 top XB
-rpin 68 top XB
-rpin 67 top OUTP
-rpin 54 top XP
-rpin 7 top XP
-rpin 21 bottom CM
-rpin 22 top CM
-rpin 35 top XN
-rpin 39 top XN
-rpin 53 bottom OUTN
-rpin 36 top SP
-rpin 38 bottom SN
+rpin 2 top XB
+rpin 45 top XB
+rpin 36 top OUTP
+rpin 44 bottom XP
+rpin 3 top XP
+rpin 11 bottom CM
+rpin 12 top CM
+rpin 20 bottom XN
+rpin 27 top XN
+rpin 35 bottom OUTN
+rpin 21 top SP
+rpin 23 bottom SN
+rpin 24 top SP
+rpin 26 bottom SN
 
 
 # NMOS row
 set yN 22.4
-ring psd psc -37.0 16.4 45.5 28.4
+ring psd psc -37.0 16.4 58.5 28.4
 
 # input pair, common centroid, a dummy at each end
 set pattern {D A B B A A B B A A B B A D}
@@ -276,65 +279,82 @@ stub [expr {[lindex $xb 0]+0.27}] [expr {$yN-3.55}] SN A
 stub [lindex $xb 1] [expr {$yN-4.825}] INN A
 
 # tails and bias sinks
-mos xmtp n -14 $yN 7.4 1 5
+mos xmtp n -14 $yN 7.55 1 5
 wire xmtp {VSS A} {SP A} {NB B}
-mos xmtn n 14 $yN 7.4 1 5
+mos xmtn n 14 $yN 7.55 1 5
 wire xmtn {VSS A} {SN A} {NB B}
 mos xmbn n -21 $yN 7 1 1
 wire xmbn {VSS A} {NB B} {NB B}
-mos xmct n -25.5 $yN 8 1 2
+mos xmct n -25.5 $yN 7 1 2
 wire xmct {VSS A} {CT A} {NB B}
 
 # common-mode amplifier
-mos xmc1 n -30 $yN 4 0.5 1
+mos xmc1 n -30 $yN 8 0.5 1
 wire xmc1 {CT A} {CD B} {CM A}
-mos xmc2 n -32.5 $yN 4 0.5 1
+mos xmc2 n -32.5 $yN 8 0.5 1
 wire xmc2 {CT A} {PB B} {VCMREF B}
 
-# constant-gm loop, start-up and power-down sinks
-mos xmba n 20.5 $yN 3 0.25 1
+# constant-gm loop with the cascode of XMBB, start-up and power-down sinks
+set wb 7
+mos xmba n 20.5 $yN $wb 0.25 1
 wire xmba {VSS A} {NA B} {NA B}
 set xbb {23.5 24.7 25.9 27.1}
+set xbc {29.5 30.7 31.9 33.1}
 foreach x $xbb i {0 1 2 3} {
-    mos xmbb$i n $x $yN 3 0.25 1
+    mos xmbb$i n $x $yN $wb 0.25 1
+}
+foreach x $xbc i {0 1 2 3} {
+    mos xmbc$i n $x $yN $wb 0.25 1
 }
 pairbar $xbb -0.27 [expr {$yN-1.25}] RB1
-pairbar $xbb 0.27 [expr {$yN+1.25}] NK
-rect m1 [expr {23.5-0.145}] [expr {$yN+1.66}] [expr {27.1+0.145}] [expr {$yN+1.89}]
-via1 25.3 [expr {$yN+1.825}]
+pairbar $xbb 0.27 [expr {$yN+1.25}] NKC
+pairbar $xbc -0.27 [expr {$yN+1.25}] NKC
+rect m2 [expr {27.1+0.27}] [expr {$yN+1.05}] [expr {29.5-0.27}] [expr {$yN+1.45}]
+pairbar $xbc 0.27 [expr {$yN-2.5}] NK
+set gy [expr {$yN + $wb/2.0 + 0.275}]
+rect m1 [expr {23.5-0.145}] [expr {$gy-0.115}] [expr {27.1+0.145}] [expr {$gy+0.115}]
+rect m1 [expr {29.5-0.145}] [expr {$gy-0.115}] [expr {33.1+0.145}] [expr {$gy+0.115}]
+via1 25.3 [expr {$gy+0.05}]
+via1 31.3 [expr {$gy+0.05}]
 rect m2 22.54 [expr {$yN-1.45}] 23.23 [expr {$yN-1.05}]
-rect m2 27.37 [expr {$yN+1.05}] 28.06 [expr {$yN+1.45}]
+rect m2 33.37 [expr {$yN-2.7}] 34.06 [expr {$yN-2.3}]
 stub 22.7 [expr {$yN-1.25}] RB1 A
-stub 27.9 [expr {$yN+1.25}] NK B
-stub 25.3 [expr {$yN+1.825}] NA B
-mos xmsn n 30.5 $yN 2 0.5 1
+stub 33.9 [expr {$yN-2.5}] NK B
+stub 25.3 [expr {$gy+0.05}] NA B
+stub 31.3 [expr {$gy+0.05}] VCAS B
+mos xmsn n 36.5 $yN 2 0.5 1
 wire xmsn {VSS A} {KICK B} {NA B}
-mos xmsu n 33.5 $yN 1 0.5 1
+mos xmsu n 42.5 $yN 1 0.5 1
 wire xmsu {VSS A} {NK B} {KICK B}
-mos xmpd4 n 36.5 $yN 1 0.15 1
+mos xmpd4 n 39.5 $yN 1 0.15 1
 wire xmpd4 {VSS A} {NA B} {PD B}
-mos xmpd5 n 39.5 $yN 1 0.15 1
+mos xmpd5 n 45.5 $yN 1 0.15 1
 wire xmpd5 {VSS A} {NB B} {PD B}
-mos xmpd6 n 42.5 $yN 1 0.15 1
+mos xmpd6 n 48.5 $yN 1 0.15 1
 wire xmpd6 {VSS A} {KICK B} {PD B}
-foreach x {-36.0 44.5} {
+mos xmbe n 52 $yN 0.42 3 1
+wire xmbe {VSS A} {VCAS B} {VCAS B}
+mos xmpd7 n 55.5 $yN 1 0.15 1
+wire xmpd7 {VSS A} {VCAS B} {PD B}
+foreach x {-36.0 57.5} {
     via1 $x 16.4
     stub $x 16.4 VSS A
 }
 
 
 # PMOS row, in one well
-set yP 46.6
-rect nwell -51.1 40.8 73.6 52.4
-ring nsd nsc -50.5 41.4 73.0 51.8
+set yP 48.0
+rect nwell -51.1 40.8 86.6 55.2
+ring nsd nsc -50.5 41.4 86.0 54.6
 
 # fixed loads, common centroid
 set pattern {A B B A A B B A A B B A}
+set wl 10.55
 set xa {}
 set xb {}
 for {set i 0} {$i < 12} {incr i} {
     set x [expr {-28.6 + 5.2 * $i}]
-    mos load$i p $x $yP 7.75 2 2
+    mos load$i p $x $yP $wl 2 2
     if {[lindex $pattern $i] eq "A"} { lappend xa $x } else { lappend xb $x }
 }
 set xall [concat $xa $xb]
@@ -345,44 +365,47 @@ foreach x $xall {
 rect m2 [expr {-28.6-2.29-0.16}] [expr {$yP-3.825}] [expr {28.6+2.29+0.16}] [expr {$yP-3.425}]
 pairbar $xa 0 [expr {$yP+3.625}] OUTP
 pairbar $xb 0 [expr {$yP+2.925}] OUTN
-rect m1 [expr {-28.6-2.125}] [expr {$yP+4.08}] [expr {28.6+2.125}] [expr {$yP+4.31}]
+set gl [expr {$yP + $wl/2.0 + 0.32}]
+rect m1 [expr {-28.6-2.125}] [expr {$gl-0.115}] [expr {28.6+2.125}] [expr {$gl+0.115}]
 foreach x {-30.89 0.31 30.89} {
     stub $x [expr {$yP-3.625}] VDD B
 }
 stub [lindex $xa 1] [expr {$yP+3.625}] OUTP B
 stub [lindex $xb 2] [expr {$yP+2.925}] OUTN B
 set xg [expr {[lindex $xa 0] + 1.145}]
-via1 $xg [expr {$yP+4.245}]
-stub $xg [expr {$yP+4.245}] NK B
+via1 $xg [expr {$gl+0.05}]
+stub $xg [expr {$gl+0.05}] NK B
 
 # controlled loads and the CMFB diodes
-mos xmlp1 p -34.5 $yP 6 0.75 2
+mos xmlp1 p -34.5 $yP 8 1 1
 wire xmlp1 {VDD B} {OUTP B} {PB B}
-mos xmln1 p -38.5 $yP 6 0.75 2
+mos xmln1 p -38.5 $yP 8 1 1
 wire xmln1 {VDD B} {OUTN B} {PB B}
-mos xmcd p -42 $yP 6 0.75 1
+mos xmcd p -42 $yP 8 1 1
 wire xmcd {VDD B} {PB B} {PB B}
-mos xmce p -45 $yP 6 0.75 1
+mos xmce p -45 $yP 8 1 1
 wire xmce {VDD B} {CD B} {CD B}
 
-# constant-gm mirror, tail reference, IB diode, start-up pull-up, power-down
-mos xmpa p 34.5 $yP 8 2 1
+# constant-gm mirror, cascode bias, tail reference, IB diode, start-up pull-up, power-down
+mos xmpa p 36 $yP 8 2 3
 wire xmpa {VDD B} {NA B} {NK B}
-mos xmpb p 39 $yP 8 2 1
+mos xmpb p 44.5 $yP 8 2 3
 wire xmpb {VDD B} {NK B} {NK B}
-mos xmpc p 46 $yP 7 2 4
+mos xmpe p 51 $yP 3 2 1
+wire xmpe {VDD B} {VCAS B} {NK B}
+mos xmpc p 58.5 $yP 7 2 4
 wire xmpc {VDD B} {NB B} {NK B}
-mos xmib p 54 $yP 8 2 1
+mos xmib p 67 $yP 8 2 1
 wire xmib {VDD B} {IB B} {IB B}
-mos xmsp p 61 $yP 0.42 8 1
+mos xmsp p 74 $yP 0.42 8 1
 wire xmsp {VDD B} {KICK B} {IB B}
-mos xmpd1 p 67.5 $yP 1 0.15 1
+mos xmpd1 p 80.5 $yP 1 0.15 1
 wire xmpd1 {VDD B} {IB B} {PDB B}
-mos xmpd2 p 70 $yP 1 0.15 1
+mos xmpd2 p 83 $yP 1 0.15 1
 wire xmpd2 {VDD B} {NK B} {PDB B}
 mos xmpd3 p -48 $yP 1 0.15 1
 wire xmpd3 {VDD B} {PB B} {PDB B}
-foreach x {-20.0 72.0} {
+foreach x {-20.0 85.0} {
     via1 $x 41.4
     stub $x 41.4 VDD B
 }

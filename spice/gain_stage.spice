@@ -2,24 +2,23 @@
 .subckt gain_stage VDD VSS INP INN OUTP OUTN VCMREF IB PD PDB
 
 * constant-gm bias
-* gm of XMBA times the unit resistor is fixed, and the input pair runs at its current density,
-* so gm*Rs and with it G hold over temperature and resistor corners.
-XMBA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input pair current density at 1/18 the current
-XMBB NK NA RB1 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 4x XMBA, finger for finger
-XRB1 RB1 RBM1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB2 RBM1 RBM2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB3 RBM2 RBM3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB4 RBM3 RBM4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB5 RBM4 RBM5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB6 RBM5 RBM6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB7 RBM6 RBM7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB8 RBM7 RBM8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB9 RBM8 RBM9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB10 RBM9 RBM10 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB11 RBM10 RBM11 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XRB12 RBM11 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA
-XMPA NA NK VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors the diode branch
-XMPB NK NK VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS diode of the loop
+* gm of XMBA times the unit resistor is fixed, and each input finger runs at about its current, so
+* gm*Rs and with it G hold over temperature and resistor corners. XMBC holds the drain of XMBB at
+* 0.17 to 0.31 V. With that drain on NK, which follows VDD, the loop current rose with the supply,
+* and G rose by 5.3 % from 1.62 to 1.98 V at ss and -40 C instead of 1.4 %.
+XMBA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=0.25 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ about one input finger's current, narrowest width of the fingers' model bin
+XMBB NKC NA RB1 VSS sky130_fd_pr__nfet_01v8 W=28 L=0.25 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 4x XMBA, finger for finger
+XMBC NK VCAS NKC VSS sky130_fd_pr__nfet_01v8 W=28 L=0.25 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ cascode of XMBB, drawn like it
+XRB1 RB1 RBM1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB2 RBM1 RBM2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB3 RBM2 RBM3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB4 RBM3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XMPA NA NK VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ mirrors the diode branch
+XMPB NK NK VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 10 uA, so that NK, which drives the loads' gates, settles within the start-up time
+
+* cascode gate, 0.85 to 0.95 V at every corner
+XMPE VCAS NK VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/8 of XMPB's width, 1 to 2.5 uA
+XMBE VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, for a gate voltage well above XMBC's own
 
 * start-up from the IB current
 XMIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the 10 uA sink
@@ -30,27 +29,33 @@ XMSU NK KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * tail reference
 * A 2 um diode against 30 um tails sat in another model bin, and the tail ratio moved by
 * 15 % between corners, taking the output common mode with it.
-XMPC NB NK VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 3.5x the loop current, so the diode can be wide
+XMPC NB NK VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 7/6 of the loop current, so the diode can be wide
 XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ tail diode, at least 7 um to share the model bin of the tails
 
 * input pair and split tails
 XM1 OUTN INP SP VSS sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ wide and short for gm/ID near weak inversion
 XM2 OUTP INN SN VSS sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ matches XM1
-XMTP SP NB VSS VSS sky130_fd_pr__nfet_01v8 W=37 L=1 nf=5 ad=6.438 as=6.438 pd=46.14 ps=46.14 $ 5.3x the tail diode
-XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=37 L=1 nf=5 ad=6.438 as=6.438 pd=46.14 ps=46.14 $ 5.3x the tail diode
+XMTP SP NB VSS VSS sky130_fd_pr__nfet_01v8 W=37.75 L=1 nf=5 ad=6.5685 as=6.5685 pd=47.04 ps=47.04 $ 5.4x the tail diode, which centres G on 9.3
+XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=37.75 L=1 nf=5 ad=6.5685 as=6.5685 pd=47.04 ps=47.04 $ matches XMTP
 
-* degeneration between the sources
+* degeneration between the sources, two strings of three units
+* At 1.5 units gm*Rs is about 2. G then follows gm a little more, but the output conductance of the
+* PMOS loads and input pair, which rises at 1.62 V and 125 C, takes less of it. The spread of G over
+* the corners was least at 1.5 to 2 units.
 XRS1 SP S1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ same unit as the load, so G is a ratio
 XRS2 S1 S2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ same unit as the load, so G is a ratio
 XRS3 S2 SN VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ same unit as the load, so G is a ratio
+XRS4 SP S4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ second string
+XRS5 S4 S5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ second string
+XRS6 S5 SN VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ second string
 
 * fixed part of the loads
-XMLP0 OUTP NK VDD VDD sky130_fd_pr__pfet_01v8 W=93 L=2 nf=12 ad=13.485 as=26.97 pd=96.48 ps=192.96 $ 11.6x the loop current, sized so the CMFB pair balances
-XMLN0 OUTN NK VDD VDD sky130_fd_pr__pfet_01v8 W=93 L=2 nf=12 ad=13.485 as=26.97 pd=96.48 ps=192.96 $ 11.6x the loop current, sized so the CMFB pair balances
+XMLP0 OUTP NK VDD VDD sky130_fd_pr__pfet_01v8 W=126.6 L=2 nf=12 ad=18.357 as=36.714 pd=130.08 ps=260.16 $ 5.3x XMPB, about four fifths of the tail
+XMLN0 OUTN NK VDD VDD sky130_fd_pr__pfet_01v8 W=126.6 L=2 nf=12 ad=18.357 as=36.714 pd=130.08 ps=260.16 $ 5.3x XMPB, about four fifths of the tail
 
 * common-mode controlled part of the loads
-XMLP1 OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 2x the CMFB diode, short for a fast PB node
-XMLN1 OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 2x the CMFB diode, short for a fast PB node
+XMLP1 OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the CMFB diode, a small share for little output conductance
+XMLN1 OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the CMFB diode, a small share for little output conductance
 
 * load resistor with its centre tap
 XRLP1 OUTP LP1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
@@ -70,18 +75,7 @@ XRLP14 LP13 LP14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLP15 LP14 LP15 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLP16 LP15 LP16 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLP17 LP16 LP17 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP18 LP17 LP18 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP19 LP18 LP19 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP20 LP19 LP20 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP21 LP20 LP21 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP22 LP21 LP22 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP23 LP22 LP23 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP24 LP23 LP24 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP25 LP24 LP25 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP26 LP25 LP26 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP27 LP26 LP27 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP28 LP27 LP28 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLP29 LP28 CM VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
+XRLP18 LP17 CM VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLN1 OUTN LN1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLN2 LN1 LN2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLN3 LN2 LN3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
@@ -99,32 +93,22 @@ XRLN14 LN13 LN14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLN15 LN14 LN15 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLN16 LN15 LN16 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 XRLN17 LN16 LN17 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN18 LN17 LN18 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN19 LN18 LN19 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN20 LN19 LN20 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN21 LN20 LN21 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN22 LN21 LN22 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN23 LN22 LN23 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN24 LN23 LN24 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN25 LN24 LN25 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN26 LN25 LN26 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN27 LN26 LN27 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN28 LN27 LN28 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
-XRLN29 LN28 CM VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
+XRLN18 LN17 CM VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ load unit
 
 * lead capacitors across the load halves
-* They cancel the pole of the centre tap, which the layout wiring moved close to the CMFB crossover.
+* They cancel the pole of the centre tap and its wiring. They cost about a fifth of the differential
+* bandwidth, which has margin.
 XCCP CM OUTP sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 80 fF, well above the centre-tap load
 XCCN CM OUTN sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ matches XCCP
 
 * common-mode amplifier, its diode sets PB
-* At ss_cold the reference side has about 0.05 V across it and runs in triode. The sense
-* side gets a matching diode instead of a drain at VDD, which showed up as an offset.
-XMCT CT NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2.3x the tail diode, half the current of the controlled loads
-XMC1 CD CM CT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, short for gm with little gate load on CM
-XMC2 PB VCMREF CT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
-XMCD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ CMFB diode, short for a fast PB node
-XMCE CD CD VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMCD
+* At ss_cold the reference side has about 0.04 V across it and runs in triode. The sense side gets
+* a matching diode instead of a drain at VDD, which showed up as an offset.
+XMCT CT NB VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2x the tail diode, the controlled loads' current
+XMC1 CD CM CT VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense side, wide for gm and headroom at ss_cold
+XMC2 PB VCMREF CT VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side
+XMCD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ CMFB diode, 1:1 to the controlled loads for a fast PB node
+XMCE CD CD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMCD
 
 * power-down
 XMPD1 IB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias gate to VDD
@@ -133,4 +117,5 @@ XMPD3 PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMPD4 NA PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loop gate to VSS
 XMPD5 NB PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail gate to VSS
 XMPD6 KICK PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up off
+XMPD7 VCAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate to VSS
 .ends gain_stage
