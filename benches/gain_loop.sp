@@ -52,12 +52,11 @@ CD5 d5 0 30f
 CD6 d6 0 30f
 
 * replicas of the controlled loads
-* They copy the terminal voltages of XMLP1, with the gate 1 mV above and below PB, because the
-* extracted netlist renumbers devices. The BSIM gm of the kit's pfet is about 0.5 % above its
-* terminal transconductance, which the source and drain resistance lowers, and at a loop gain of
-* several hundred that error alone lifted T by 5 dB at low frequency; the difference of the
-* replicas' currents has it right. Their source is a copy of VDDG, so that G's supply current
-* leaves them out.
+* They copy the terminal voltages of XMLP1, because the extracted netlist renumbers devices, with
+* the gate 1 mV above and below PB. The kit's BSIM gm is about 0.5 % above the terminal
+* transconductance, which the source and drain resistance lowers, and at a loop gain near 100 that
+* error alone lifted T by 5 dB at low frequency. The difference of the two currents has it right.
+* Their source is a copy of VDDG, so that G's supply current leaves them out.
 ERS rs 0 vddg 0 1
 ERG rg 0 xg.pb 0 1
 VGU rgu rg 1m
@@ -67,9 +66,11 @@ ERDD rdd 0 outp 0 1
 XRLU rdu rgu rs rs sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP1
 XRLD rdd rgd rs rs sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP1
 
-* common-mode loop, broken at the transconductance of the controlled loads
+* common-mode loop, broken at the controlled loads
 * The current that PB sets in XMLP1 and XMLN1 is cancelled and replaced by one set by VCT. The
-* cancelling sources see only the ac part of PB, so the operating point keeps its loop.
+* cancelling sources see only the ac part of PB, so the operating point keeps its loop. Each
+* current has a gm part and a part through the loads' gate-to-drain transcapacitance (about
+* 14 fF), which alone read the margin 0.9 deg high against double injection.
 VCT cmt 0 dc 0 ac 0
 EAC ac 0 xg.pb 0 1
 CAC ac hp 1
@@ -78,6 +79,16 @@ GCXP 0 outp hp 0 0
 GCXN 0 outn hp 0 0
 GTXP outp 0 cmt 0 0
 GTXN outn 0 cmt 0 0
+ECX cx 0 hp 0 1
+VCX cx cxc 0
+CCX cxc 0 1f
+FCXP outp 0 VCX 0
+FCXN outn 0 VCX 0
+ETX tx 0 cmt 0 1
+VTX tx txc 0
+CTX txc 0 1f
+FTXP 0 outp VTX 0
+FTXN 0 outn VTX 0
 
 .control
 op
@@ -87,6 +98,8 @@ echo "vocm_error_mv = $&vocm_error_mv"
 echo "gain_supply_ua = $&supply_ua"
 let gm_load = (i(ERDD) - i(ERDU)) / 2m
 set gml = $&gm_load
+let cdg_load = -@m.xrlu.msky130_fd_pr__pfet_01v8[cdg]
+set cdgl = $&cdg_load
 
 * differential response
 ac dec 20 1k 1g
@@ -104,6 +117,12 @@ alter GCXP gain = $gml
 alter GCXN gain = $gml
 alter GTXP gain = $gml
 alter GTXN gain = $gml
+alter CCX c = $cdgl
+alter CTX c = $cdgl
+alter FCXP gain = 1
+alter FCXN gain = 1
+alter FTXP gain = 1
+alter FTXN gain = 1
 alter VCT acmag = 1
 ac dec 40 1k 10g
 * The phase is wrapped into -180 to +180 degrees, so that a turn of the unwrapped phase below
@@ -125,6 +144,10 @@ alter GCXP gain = 0
 alter GCXN gain = 0
 alter GTXP gain = 0
 alter GTXN gain = 0
+alter FCXP gain = 0
+alter FCXN gain = 0
+alter FTXP gain = 0
+alter FTXN gain = 0
 alter VCT acmag = 0
 alter VPROBE acmag = 1
 ac dec 40 1k 10g

@@ -147,3 +147,12 @@ comparators (`signoff sim benches/crossings/crossings.toml trim --samples 0`). T
 0.0015. At ff_hot_low the search ends at code 7 with the pole at 0.9939, 0.0061 from z=1, which now
 misses the 0.005 of the specification as well as the spare code. Both misses at ff_hot_low stay
 open in ``signoff/pending``.
+
+G was mended afterwards (see the note on its gain over supply, temperature and passives), and
+gain_loop, gain_startup and headroom_gain were run again at the four crossings on its new extracted
+layout (`signoff sim benches/crossings/crossings.toml BENCH`). G is 9.242 at ss_cold_high, 9.150
+at ff_hot_low, 9.146 at ss_passives_low and 9.413 at ff_passives_high, against 8.742 to 9.858,
+so its row is met at ff_hot_low. The common-mode loop margin, now read on the broken loop, is 71.6,
+79.8, 87.5 and 71.0 deg, the start-up 441.8, 362.6, 393.0 and 291.2 ns, and the saturation margin
+402.4, 250.9, 352.2 and 423.6 mV, in the same order. The trim bench was not run again at the
+crossings after this change.
