@@ -7,7 +7,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup test wake wake-numerics trim pd clean sequencer layout extracted plots
+.PHONY: all setup test wake wake-numerics wake-slice trim pd clean sequencer layout extracted plots
 
 all: sequencer layout extracted
 
@@ -38,6 +38,10 @@ wake-numerics: setup all
 	signoff sim benches/numerics/numerics.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/normal
 	BEALOOP_WAKE_RELTOL=2e-5 signoff sim benches/numerics/numerics.toml wake --corner tt,ff_hot $(WAKE_ONE) -j 2 --out build/numerics/tight
 	PYTHONPATH=python $(PYTHON) -m bealoop.numerics build/numerics/normal build/numerics/tight | tee build/numerics/table.md
+
+# time points, iterations and ngspice's times of a 2 us slice after VALID, at tt and ff_hot
+wake-slice: setup all
+	signoff sim benches/numerics/numerics.toml wake_slice --corner tt,ff_hot -j 2 --out build/wake_slice
 
 trim: setup all
 	signoff sim signoff/bealoop.toml trim --corner tt --samples 0

@@ -115,7 +115,10 @@ follow the phase edges: 0 to 13 ns after the rising CLK edge, 97 to 103 ns, and 
 We replaced the sequencer by two voltage sources, only to weigh it. Its 294 transistors cost about
 4 s of factoring in that run and nothing that we could tell apart from the host's noise in device
 loading, because they sit still between edges and device bypass skips them. A smaller sequencer or a gated clock for it would therefore
-not help. A copy of the kit's model file with the body-resistance network turned off
+not help. Instruction counts later showed that a smaller sequencer would help (see *Time points
+and device evaluations of the whole-circuit run*): it costs about a fifth of every Newton
+iteration, because no device is bypassed in the first iteration of a time point and each
+transistor adds five equations to the matrix. A copy of the kit's model file with the body-resistance network turned off
 (rbodymod 0) took the same iterations in 134 s, since each transistor then carries three nodes
 fewer. It changes the kit's model, so it is recorded here as a measure of where the time goes and
 is not used.
