@@ -38,6 +38,9 @@ solve time                                         3.5 %        3.2 %
 truncation test time                               3.6 %        3.6 %
 =================================================  ===========  ===========
 
+The shares of ngspice's transient time move by about two points from run to run with the host's
+load (a second run at tt gave 72 % and 11 %). The counts do not move.
+
 ngspice counts both kinds of rejection together. To separate them we ran the same slice with the
 Newton limit for a time point (``itl4``) raised from 10 to 40. A try that had failed at 10
 iterations would then have converged or failed later, and so changed the counts, but both corners
