@@ -278,7 +278,7 @@ proc and2 {index a b y yb} {
 # for its one unit.
 set unitside 3.0
 array set shuntside {0 5.0 1 5.2 2 5.3}
-set baseside 3.62
+set baseside 3.96
 set pitch [expr {max($unitside, $shuntside(0), $shuntside(1), $shuntside(2)) + 3.2}]
 
 proc halfwidth {side} { return [expr {($side + 1.86)/2.0}] }

@@ -15,8 +15,8 @@
 .subckt trim_array VDD VSS AP AN VLC VREFP P1E P1EB P2E P2EB TRIM0 TRIM1 TRIM2
 
 * base, always switched
-XCF0P AP B0P sky130_fd_pr__cap_mim_m3_1 W=3.62 L=3.62 $ 28 fF: with the deselected units and the drawn plate A load, tt centre at code 2.8
-XCF0N AN B0N sky130_fd_pr__cap_mim_m3_1 W=3.62 L=3.62 $ as its twin
+XCF0P AP B0P sky130_fd_pr__cap_mim_m3_1 W=3.96 L=3.96 $ 33 fF: with the deselected units and the drawn plate A load, every corner and crossing at codes 2 to 5
+XCF0N AN B0N sky130_fd_pr__cap_mim_m3_1 W=3.96 L=3.96 $ as its twin
 XB0 VDD VSS P1E P1EB VLC G0 bootstrap_switch
 XN0P VLC G0 B0P VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ boosted switch
 XN0N VLC G0 B0N VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ boosted switch
