@@ -2,11 +2,104 @@ OTA loop gain in the integrating (p2) and holding (p1) phases
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/bootstrap_switch.spice
+.include ../spice/and2.spice
 .include ../spice/ota.spice
+.include ../spice/feedback_dac.spice
+.include ../spice/passive_integrator.spice
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 vcm=0.9 iref=10u
+* thermometer code of the DAC in p2, and the trim code
+.param code=4 trim=3
 
-* supplies and references
+* first integrator without its OTA, so that the loop can be opened at the summing nodes
+* Every device, phase and wire load is that of active_integrator.
+.subckt integrator_network VDD VSS SUMP SUMN Y1P Y1N VINP VINN VREFP VREFN VCM
++ P1 P1B P1EB P2 P2B P2EB RST RSTB D0 D1 D2 D3 D4 D5 D6
+
+* integrating capacitors
+XCIP0 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIP1 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIP2 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIP3 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIP4 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIP5 SUMP Y1P sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIN0 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIN1 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIN2 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIN3 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIN4 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+XCIN5 SUMN Y1N sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74
+
+* unit capacitors
+XCUP0 TOPP BOTP0 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUP1 TOPP BOTP1 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUP2 TOPP BOTP2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUP3 TOPP BOTP3 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUP4 TOPP BOTP4 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUP5 TOPP BOTP5 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUP6 TOPP BOTP6 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUN0 TOPN BOTN0 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUN1 TOPN BOTN1 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUN2 TOPN BOTN2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUN3 TOPN BOTN3 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUN4 TOPN BOTN4 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUN5 TOPN BOTN5 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCUN6 TOPN BOTN6 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+
+* input sampling
+XBIP VDD VSS P1 P1B VINP GIP bootstrap_switch
+XBIN VDD VSS P1 P1B VINN GIN bootstrap_switch
+XSIP0 VINP GIP BOTP0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIP1 VINP GIP BOTP1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIP2 VINP GIP BOTP2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIP3 VINP GIP BOTP3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIP4 VINP GIP BOTP4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIP5 VINP GIP BOTP5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIP6 VINP GIP BOTP6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIN0 VINN GIN BOTN0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIN1 VINN GIN BOTN1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIN2 VINN GIN BOTN2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIN3 VINN GIN BOTN3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIN4 VINN GIN BOTN4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIN5 VINN GIN BOTN5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSIN6 VINN GIN BOTN6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* top plates
+XMTRP TOPP P1EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTRN TOPN P1EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTSP TOPP P2EB SUMP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTSN TOPN P2EB SUMN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input DAC
+XDACA VDD VSS VREFP VREFN P2 P2B D0 D1 D2 D3 D4 D5 D6
++ BOTP0 BOTP1 BOTP2 BOTP3 BOTP4 BOTP5 BOTP6 BOTN0 BOTN1 BOTN2 BOTN3 BOTN4 BOTN5 BOTN6 feedback_dac
+
+* reset
+XMRSP SUMP RSTB VREFP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSN SUMN RSTB VREFP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBR1 VDD VSS R1 R1B VCM GR1 bootstrap_switch
+XBR2 VDD VSS R2 R2B VCM GR2 bootstrap_switch
+XSROP1 VCM GR1 Y1P VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSRON1 VCM GR1 Y1N VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSROP2 VCM GR2 Y1P VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSRON2 VCM GR2 Y1N VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XGR1 VDD VSS RST P1 R1 R1B and2
+XGR2 VDD VSS RST P2 R2 R2B and2
+
+* wiring
+CW1 SUMP VSS 50f
+CW2 SUMN VSS 50f
+CW3 Y1P VSS 80f
+CW4 Y1N VSS 80f
+CW5 TOPP VSS 40f
+CW6 TOPN VSS 40f
+CW7 GIP VSS 10f
+CW8 GIN VSS 10f
+CW9 GR1 VSS 3f
+CW10 GR2 VSS 3f
+.ends integrator_network
+
+* supplies, references and codes
 VDD vdd 0 {vdd}
 VPD pd 0 0
 VPDB pdb 0 {vdd}
@@ -14,8 +107,20 @@ VRST rst 0 0
 VRSTB rstb 0 {vdd}
 VHI hi 0 {vdd}
 VLO lo 0 0
+VINS vins 0 {vcm}
+VLCS vlcs 0 {(vrefp + vcm)/2}
+VD0 d0 0 {code > 0 ? vdd : 0}
+VD1 d1 0 {code > 1 ? vdd : 0}
+VD2 d2 0 {code > 2 ? vdd : 0}
+VD3 d3 0 {code > 3 ? vdd : 0}
+VD4 d4 0 {code > 4 ? vdd : 0}
+VD5 d5 0 {code > 5 ? vdd : 0}
+VD6 d6 0 {code > 6 ? vdd : 0}
+VT0 trim0 0 {trim - 2*floor(trim/2) > 0 ? vdd : 0}
+VT1 trim1 0 {floor(trim/2) - 2*floor(trim/4) > 0 ? vdd : 0}
+VT2 trim2 0 {floor(trim/4) > 0 ? vdd : 0}
 
-* p2: integrating, Cs on the summing nodes
+* p2: integrating, the unit capacitors on the summing nodes, their bottom plates on the DAC
 IREF2 0 iref2 {iref}
 RIREF2 iref2 0 10meg
 CIREF2 iref2 0 1p
@@ -25,41 +130,17 @@ VCM2 vcms2 0 {vcm}
 RCM2 vcms2 vcm2 50
 VRP2 vrps2 0 {vrefp}
 RRP2 vrps2 vrp2 50
+VRN2 vrns2 0 {vrefn}
+RRN2 vrns2 vrn2 50
+RINP2 vins vinp2 50
+RINN2 vins vinn2 50
 XDUT2 vdd 0 inp2 inn2 outp2 outn2 ib2 vcm2 lo hi hi lo rst rstb pd pdb ota
-XCIP21 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP22 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP23 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP24 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP25 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP26 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN21 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN22 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN23 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN24 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN25 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN26 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XSWP2 topp2 lo sump2 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closed p2 switch
-XSWN2 topn2 lo sumn2 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closed p2 switch
-XCSP21 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSP22 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSP23 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSP24 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSP25 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSP26 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSP27 topp2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSN21 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSN22 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSN23 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSN24 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSN25 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSN26 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-XCSN27 topn2 vrp2 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ Cs = 7 x 400 fF
-CWSP2 sump2 0 50f
-CWSN2 sumn2 0 50f
-CWOP2 outp2 0 50f
-CWON2 outn2 0 50f
+XNET2 vdd 0 sump2 sumn2 outn2 outp2 vinp2 vinn2 vrp2 vrn2 vcm2 lo hi hi hi lo lo rst rstb
++ d0 d1 d2 d3 d4 d5 d6 integrator_network
+XINT22 vdd 0 outn2 outp2 gop2 gon2 vlc2 vrp2 vrn2 vcm2 lo hi lo hi hi lo hi lo rst rstb
++ d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2p2 y2n2 passive_integrator
 
-* p1: holding, summing nodes open, Cs2 on the outputs
+* p1: holding, the summing nodes open, Cs2 and its boost circuits on y1
 IREF1 0 iref1 {iref}
 RIREF1 iref1 0 10meg
 CIREF1 iref1 0 1p
@@ -69,35 +150,43 @@ VCM1 vcms1 0 {vcm}
 RCM1 vcms1 vcm1 50
 VRP1 vrps1 0 {vrefp}
 RRP1 vrps1 vrp1 50
+VRN1 vrns1 0 {vrefn}
+RRN1 vrns1 vrn1 50
+RINP1 vins vinp1 50
+RINN1 vins vinn1 50
 XDUT1 vdd 0 inp1 inn1 outp1 outn1 ib1 vcm1 hi lo lo hi rst rstb pd pdb ota
-XCIP11 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP12 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP13 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP14 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP15 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIP16 sump1 outn1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN11 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN12 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN13 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN14 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN15 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XCIN16 sumn1 outp1 sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 $ Ci = 9.33 pF in six units
-XSWP1 topp1 hi sump1 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ open p2 switch
-XSWN1 topn1 hi sumn1 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ open p2 switch
-RTOPP1 topp1 vrp1 1g
-RTOPN1 topn1 vrp1 1g
-XCS2P1 outp1 vrp1 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ Cs2 = 1.0 pF
-XCS2N1 outn1 vrp1 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ Cs2 = 1.0 pF
-CWSP1 sump1 0 50f
-CWSN1 sumn1 0 50f
-CWOP1 outp1 0 50f
-CWON1 outn1 0 50f
+XNET1 vdd 0 sump1 sumn1 outn1 outp1 vinp1 vinn1 vrp1 vrn1 vcm1 hi lo lo lo hi hi rst rstb
++ d0 d1 d2 d3 d4 d5 d6 integrator_network
+XINT21 vdd 0 outn1 outp1 gop1 gon1 vlc1 vrp1 vrn1 vcm1 hi lo hi lo lo hi lo hi rst rstb
++ d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2p1 y2n1 passive_integrator
+
+* second integrator's other side
+* G's outputs and the ladder centre reach y1 in neither phase, so they only need their level,
+* here from the ladder centre through about the ladder's own 5 kohm; y2 needs a DC path in
+* both phases.
+RGOP2 vlcs gop2 5k
+RGON2 vlcs gon2 5k
+RVLC2 vlcs vlc2 5k
+LY2P2 vrp2 y2p2 1e12
+LY2N2 vrp2 y2n2 1e12
+RGOP1 vlcs gop1 5k
+RGON1 vlcs gon1 5k
+RVLC1 vlcs vlc1 5k
+LY2P1 vrp1 y2p1 1e12
+LY2N1 vrp1 y2n1 1e12
+CWGOP2 gop2 0 40f
+CWGON2 gon2 0 40f
+CWVLC2 vlc2 0 30f
+CWGOP1 gop1 0 40f
+CWGON1 gon1 0 40f
+CWVLC1 vlc1 0 30f
 
 * operating point
 * The summing nodes and the CMFB node only hold charge, so each gets its DC level through a
 * huge inductor that is open at every frequency of interest. The CMFB capacitors are treated
-* as continuous, connected as in the phase, and every closed bootstrap switch has its gate at
-* IN + VDD, because a switch held on at DC has no boost.
+* as continuous, connected as in the phase. A closed bootstrap switch held on at DC has no
+* boost, so its gate gets IN + VDD the same way, and at ac its boost capacitor moves the gate
+* with charge drawn from IN, as in the circuit.
 EDP2 dcp2 0 value={v(outn2) + v(vrp2) - v(vcm2)}
 EDN2 dcn2 0 value={v(outp2) + v(vrp2) - v(vcm2)}
 LDP2 dcp2 sump2 1e12
@@ -105,7 +194,8 @@ LDN2 dcn2 sumn2 1e12
 BSV2 0 srv2 I={1u*tanh(1000*((v(outp2)+v(outn2))/2 - v(vcm2)))}
 RSV2 srv2 0 10meg
 LSV2 srv2 xdut2.ctl 1e12
-EBA2 xdut2.gatecm 0 value={v(vcm2) + v(vdd)}
+EBA2 ba2 0 value={v(vcm2) + v(vdd)}
+LBA2 ba2 xdut2.gatecm 1e12
 EDP1 dcp1 0 value={v(outn1) + v(vrp1) - v(vcm1)}
 EDN1 dcn1 0 value={v(outp1) + v(vrp1) - v(vcm1)}
 LDP1 dcp1 sump1 1e12
@@ -113,8 +203,25 @@ LDN1 dcn1 sumn1 1e12
 BSV1 0 srv1 I={1u*tanh(1000*((v(outp1)+v(outn1))/2 - v(vcm1)))}
 RSV1 srv1 0 10meg
 LSV1 srv1 xdut1.ctl 1e12
-EBA1P xdut1.gatep 0 value={v(outp1) + v(vdd)}
-EBA1N xdut1.gaten 0 value={v(outn1) + v(vdd)}
+EBA1P ba1p 0 value={v(outp1) + v(vdd)}
+EBA1N ba1n 0 value={v(outn1) + v(vdd)}
+LBA1P ba1p xdut1.gatep 1e12
+LBA1N ba1n xdut1.gaten 1e12
+EBIP1 bip1 0 value={v(vinp1) + v(vdd)}
+EBIN1 bin1 0 value={v(vinn1) + v(vdd)}
+LBIP1 bip1 xnet1.gip 1e12
+LBIN1 bin1 xnet1.gin 1e12
+ES2AP1 s2ap1 0 value={v(outn1) + v(vdd)}
+ES2AN1 s2an1 0 value={v(outp1) + v(vdd)}
+ES2B1 s2b1 0 value={v(vcm1) + v(vdd)}
+EFAP1 fap1 0 value={v(gop1) + v(vdd)}
+EFAN1 fan1 0 value={v(gon1) + v(vdd)}
+LS2AP1 s2ap1 xint21.gs2ap 1e12
+LS2AN1 s2an1 xint21.gs2an 1e12
+LS2B1 s2b1 xint21.gs2b 1e12
+LCBA1 s2b1 xint21.gcba 1e12
+LFAP1 fap1 xint21.gfap 1e12
+LFAN1 fan1 xint21.gfan 1e12
 
 * folding source replicas
 * Each copies the terminal voltages of one folding source, so that its gm is the DUT's own
@@ -158,18 +265,23 @@ GCXN1 0 xdut1.foldn hp1 0 0
 GTXP1 xdut1.foldp 0 cmt 0 0
 GTXN1 xdut1.foldn 0 cmt 0 0
 
+* The second integrator's trim plates and other nodes held only by off switches get a
+* 1 Tohm path to ground, without which the operating point fails at ss_hot and ff_hot.
+.option rshunt=1e12
+
 .control
 set noaskquit
-op
-set gm2 = $&@m.xrf2.msky130_fd_pr__pfet_01v8[gm]
-set gm1 = $&@m.xrf1.msky130_fd_pr__pfet_01v8[gm]
 
 * voltage injection, differential
+* Every ac analysis solves the operating point again, so the replicas' gm is read after the
+* first one instead of from an op of its own.
 alter vpp2 acmag=1
 alter vpn2 acmag=-1
 alter vpp1 acmag=1
 alter vpn1 acmag=-1
 ac dec 20 100 3g
+set gm2 = $&@m.xrf2.msky130_fd_pr__pfet_01v8[gm]
+set gm1 = $&@m.xrf1.msky130_fd_pr__pfet_01v8[gm]
 
 * current injection, differential
 alter vpp2 acmag=0
