@@ -156,6 +156,10 @@ def test_decks_split_the_circuits(tmp_path):
     assert "gain_stage" in compensated and "quantizer" in compensated
     assert "gain_stage" not in uncompensated and "quantizer" not in uncompensated
     assert re.search(r"^XINT2 vdd 0 y1p y1n t3 t3 t3 ", uncompensated, re.M)
+    for net, load in (("gop", "40f"), ("gon", "40f"), ("t3", "30f")):
+        assert re.search(rf"^CW\w+ {net} 0 {load} ", compensated, re.M)
+    assert re.search(r"^CW\w+ t3 0 30f ", uncompensated, re.M)
+    assert not re.search(r"^CW\w+ go[pn] ", uncompensated, re.M)
     for text in (compensated, uncompensated):
         stop = float(re.search(r"^\.tran 1n (\S+)", text, re.M)[1])
         assert stop > (CYCLES - 1) * PERIOD + SAMPLE_IN_CYCLE

@@ -70,6 +70,7 @@ RY1N y1n_src y1n 200
 
 XCLK vdd 0 clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb stb clock_generator
 XLAD vdd 0 vrefp vcm pd pdb t0 t1 t2 t3 t4 t5 t6 ladder
+CWT3 t3 0 30f $ top-level wire estimate
 {circuit}
 .ic v(y2p)={{vrefp + sign*{start}/2}} v(y2n)={{vrefp - sign*{start}/2}}
 
@@ -91,6 +92,8 @@ XINT2 vdd 0 y1p y1n gop gon t3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb r
 + d0 d1 d2 d3 d4 d5 d6 trim0 trim1 trim2 y2p y2n passive_integrator
 XGAIN vdd 0 y2p y2n gop gon t3 ibg pd pdb gain_stage
 XQ vdd 0 gop gon t0 t1 t2 t3 t4 t5 t6 stb ibq pd q0 q1 q2 q3 q4 q5 q6 quantizer
+CWGOP gop 0 40f $ top-level wire estimate
+CWGON gon 0 40f $ top-level wire estimate
 """
 
 # uncompensated: Cf's G-side inputs on the ladder centre
