@@ -43,26 +43,26 @@ XCUN6 TOPN BOTN6 sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 $ 400 fF unit
 * input sampling, one boost circuit a side
 XBIP VDD VSS P1 P1B VINP GIP bootstrap_switch
 XBIN VDD VSS P1 P1B VINN GIN bootstrap_switch
-XSIP0 VINP GIP BOTP0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIP1 VINP GIP BOTP1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIP2 VINP GIP BOTP2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIP3 VINP GIP BOTP3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIP4 VINP GIP BOTP4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIP5 VINP GIP BOTP5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIP6 VINP GIP BOTP6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIN0 VINN GIN BOTN0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIN1 VINN GIN BOTN1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIN2 VINN GIN BOTN2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIN3 VINN GIN BOTN3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIN4 VINN GIN BOTN4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIN5 VINN GIN BOTN5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
-XSIN6 VINN GIN BOTN6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold, 400 fF in 90 ns
+XSIP0 VINP GIP BOTP0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIP1 VINP GIP BOTP1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIP2 VINP GIP BOTP2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIP3 VINP GIP BOTP3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIP4 VINP GIP BOTP4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIP5 VINP GIP BOTP5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIP6 VINP GIP BOTP6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIN0 VINN GIN BOTN0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIN1 VINN GIN BOTN1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIN2 VINN GIN BOTN2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIN3 VINN GIN BOTN3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIN4 VINN GIN BOTN4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIN5 VINN GIN BOTN5 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
+XSIN6 VINN GIN BOTN6 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.7 kohm at ss_cold and 1.2 kohm at ss_hot, 400 fF in 90 ns
 
 * top plates: VREFP in p1e, summing node in p2e
 XMTRP TOPP P1EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.8 pF, about 1 kohm at ss_cold
 XMTRN TOPN P1EB VREFP VREFP sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.8 pF, about 1 kohm at ss_cold
-XMTSP TOPP P2EB SUMP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the integrating loop, small next to 1/gm
-XMTSN TOPN P2EB SUMN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the integrating loop, small next to 1/gm
+XMTSP TOPP P2EB SUMP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the integrating loop: 1.1 kohm at ss_cold, over twice the input pair's 1/gm, so its zero with Cs (near 50 MHz) lies inside the loop bandwidth
+XMTSN TOPN P2EB SUMN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the integrating loop: 1.1 kohm at ss_cold, over twice the input pair's 1/gm, so its zero with Cs (near 50 MHz) lies inside the loop bandwidth
 
 * input DAC in p2
 XDACA VDD VSS VREFP VREFN P2 P2B D0 D1 D2 D3 D4 D5 D6

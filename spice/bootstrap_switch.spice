@@ -4,7 +4,7 @@
 .subckt bootstrap_switch VDD VSS CK CKB IN GATE
 
 * boost capacitor, charged to VDD while CK is low
-XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF, about eight times the gates of a group of eight switches
+XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF, about 23 times the gates of eight switches and 8 times all it lifts with them, so the gate reaches IN + 0.9 VDD
 XMCHG TOP GATE VDD TOP sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 400 fF well within 90 ns
 XMBOT BOT CKB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 400 fF well within 90 ns
 

@@ -16,20 +16,23 @@ XRN3 RN2 VSS VSS sky130_fd_pr__res_high_po w=1 l=31 $ third segment
 XMN3 VCPS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA out of the PMOS cascode bias
 * The PMOS cascode bias diode runs at half the cascode density, so its gate sits lower
 * by an amount that grows with temperature. That cancels most of the rise of XRP with
-* temperature and keeps the folding sources 70 to 120 mV clear of Vdsat at every corner.
+* temperature and keeps the folding sources 75 to 130 mV clear of Vdsat at every corner.
 XMPCB VCPS VCPS RPS VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ half the cascode density
 XRP1 VDD RP1 VSS sky130_fd_pr__res_high_po w=1 l=30 $ 29 kohm in three segments, about 0.26 V across the folding sources at tt
 XRP2 RP1 RP2 VSS sky130_fd_pr__res_high_po w=1 l=30 $ second segment
 XRP3 RP2 RPS VSS sky130_fd_pr__res_high_po w=1 l=30 $ third segment
 
 * input pair and tail
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=180 L=2 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 240 uA, 22.5 reference units, long like the sinks
-XMIP FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=20 ad=20.3 as=20.3 pd=145.8 ps=145.8 $ area for offset, weak inversion for gm, long for flicker noise
-XMIN FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=20 ad=20.3 as=20.3 pd=145.8 ps=145.8 $ area for offset, weak inversion for gm, long for flicker noise
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=180 L=2 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 22.5 reference units, 230 uA at tt, long like the sinks
+XMIP FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=20 ad=20.3 as=20.3 pd=145.8 ps=145.8 $ area for offset, moderate inversion (gm/ID 18 /V at tt), long for flicker noise
+XMIN FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=140 L=1.2 nf=20 ad=20.3 as=20.3 pd=145.8 ps=145.8 $ area for offset, moderate inversion (gm/ID 18 /V at tt), long for flicker noise
 
 * folding sources under CMFB control, and PMOS cascodes
-XMPFP FOLDP CTL VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=1 nf=20 ad=29 as=29 pd=205.8 ps=205.8 $ 170 uA, area for offset, gate area kept small for wake-up
-XMPFN FOLDN CTL VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=1 nf=20 ad=29 as=29 pd=205.8 ps=205.8 $ 170 uA, area for offset, gate area kept small for wake-up
+* The mirror from XMPB gives 175 uA against the 162.5 uA that the input pair and the cascode
+* branch take. The common-mode loop absorbs the difference by holding CTL about 7 mV above
+* IB, so each source carries 162 uA at tt.
+XMPFP FOLDP CTL VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=1 nf=20 ad=29 as=29 pd=205.8 ps=205.8 $ area for offset, gate area kept small for wake-up
+XMPFN FOLDN CTL VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=1 nf=20 ad=29 as=29 pd=205.8 ps=205.8 $ area for offset, gate area kept small for wake-up
 XMPCP OUTP VCPS FOLDP VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 50 uA, wide for a low Vdsat at 1.1 V out and ss_hot
 XMPCN OUTN VCPS FOLDN VDD sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 50 uA, wide for a low Vdsat at 1.1 V out and ss_hot
 
