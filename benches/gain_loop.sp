@@ -71,6 +71,10 @@ XRLD rdd rgd rs rs sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58
 * cancelling sources see only the ac part of PB, so the operating point keeps its loop. Each
 * current has a gm part and a part through the loads' gate-to-drain transcapacitance (about
 * 14 fF), which alone read the margin 0.9 deg high against double injection.
+* With the kit's mismatch models each replica draws a threshold offset of about 2 mV, against the
+* 2 mV between their gates, so the sources no longer cancel the current of XMLP1 and XMLN1. The
+* margin then reads anything from 20 to 125 deg, or finds no crossover, from sample to sample. No
+* row reads it with samples.
 VCT cmt 0 dc 0 ac 0
 EAC ac 0 xg.pb 0 1
 CAC ac hp 1

@@ -156,3 +156,12 @@ so its row is met at ff_hot_low. The common-mode loop margin, now read on the br
 79.8, 87.5 and 71.0 deg, the start-up 441.8, 362.6, 393.0 and 291.2 ns, and the saturation margin
 402.4, 250.9, 352.2 and 423.6 mV, in the same order. The trim bench was not run again at the
 crossings after this change.
+
+G's bias loop was then changed to 16:1 for its spread under mismatch (see the note on G under
+mismatch), and gain_loop, gain_startup and headroom_gain were run at the four crossings once more,
+on the new extraction. G is 9.319 at ss_cold_high, 9.086 at ff_hot_low, 9.171 at ss_passives_low
+and 9.377 at ff_passives_high. The common-mode loop margin is 74.8, 85.8, 87.8 and 74.4 deg, the
+start-up 396.5, 355.6, 379.1 and 376.4 ns, and the saturation margin 376.6, 249.8, 352.0 and
+379.9 mV, in the same order, with headroom_gain's replicas now at G's sizes. The trim bench at the crossings without samples
+(`signoff sim signoff/crossings.toml trim --samples 0`) gives best codes 3, 5, 5 and 2 with pole
+errors of 0.0004, 0.0016, 0.0007 and 0.0011.

@@ -60,23 +60,25 @@ same bench with ``--schematic``. The locked corners come first, then the crossin
 ``benches/crossings/crossings.toml``. The broken loop of the first circuit was run with ngspice on
 the decks that ``signoff sim`` wrote, with that circuit's netlists in place of the final ones.
 
-Final circuit, with the cascoded bias loop and the 1:1 controlled loads:
+Final circuit, with the cascoded 16:1 bias loop and the 1:1 controlled loads:
 
 ================  ===============  ===============  ================  ================  ===========
 Corner            Probe,           Broken loop,     Broken loop,      Double injection  T at 1 kHz
                   extracted        extracted        schematic         schematic         extracted
 ================  ===============  ===============  ================  ================  ===========
-tt                71.7             70.7             70.4              70.3              36.3 dB
-ss_cold           91.0             84.3             85.0              84.9              27.3 dB
-ss_hot            79.4             76.8             77.4              77.3              28.3 dB
-ff_hot            68.5             68.2             67.3              67.2              35.5 dB
-ss_cold_high      72.8             71.6             71.7              71.6              39.9 dB
-ff_hot_low        86.1             79.8             80.5              80.3              25.3 dB
-ss_passives_low   85.9             87.5             88.3              88.2              21.6 dB
-ff_passives_high  71.7             71.0             71.2              71.0              36.3 dB
+tt                74.2             73.9             71.5              71.4              36.4 dB
+ss_cold           95.9             86.1             86.8              86.7              27.4 dB
+ss_hot            83.3             81.5             79.5              79.4              28.5 dB
+ff_hot            70.4             71.2             68.3              68.2              35.7 dB
+ss_cold_high      75.4             74.8             72.8              72.7              39.9 dB
+ff_hot_low        87.2             85.8             83.8              83.6              25.0 dB
+ss_passives_low   90.0             87.8             89.7              89.6              22.2 dB
+ff_passives_high  74.2             74.4             72.3              72.2              36.5 dB
 ================  ===============  ===============  ================  ================  ===========
 
-The crossover lies between 8.8 MHz (ss_passives_low) and 40.5 MHz (ff_hot) on the extraction.
+The crossover lies between 8.5 MHz (ss_passives_low) and 40.5 MHz (ff_hot) on the extraction. With
+the 4:1 bias loop that came before (see the note on G under mismatch) the extracted broken loop
+read 68.2 deg at ff_hot to 87.5 deg at ss_passives_low, and the schematic 67.3 to 88.3 deg.
 
 First circuit, before G was mended (replicas and copies at its XMLP1 size):
 
@@ -102,6 +104,16 @@ deck removed the peak. The final circuit runs its bias loop at three times the c
 has no peak (its largest value is its value at 1 kHz at every corner). The deck wraps the phase
 into -180 to +180 deg before it reads the margin, so that a turn of the unwrapped phase below the
 crossover cannot shift it.
+
+Under mismatch
+--------------
+
+No row reads the margin with mismatch samples, and it is meaningless there. The two replicas of
+XMLP1 sit 1 mV either side of PB, and with the kit's mismatch models each draws a threshold offset
+of about 2 mV, so the difference of their currents is no longer the gm of XMLP1 and the sources no
+longer cancel its current. On the extraction at tt with 8 samples the margin read 20.5 to
+124.7 deg, with no crossover at one sample, on the 4:1 bias loop, and 23.5 to 102.3 deg, with no
+crossover at two samples, on the 16:1 loop.
 
 Run time
 --------

@@ -116,6 +116,24 @@ proc mos {name type x y w l nf} {
     rect m1 [expr {$x-$reach}] [expr {$low-0.215}] [expr {$x+$reach}] [expr {$low+0.115}]
 }
 
+# Short multi-finger devices get their gate contacts on alternate sides, so both rows are joined
+# by metal1 just outside the end strips.
+proc tiegates {name} {
+    global dev
+    lassign $dev($name) x y w l nf
+    set gate [lindex [rows $name] 3]
+    set low [expr {2 * $y - $gate}]
+    set reach [expr {($nf - 1) / 2.0 * ($l + 0.29) + max($l/2.0 - 0.02, 0.145)}]
+    set out [expr {$nf / 2.0 * ($l + 0.29) + 0.5}]
+    foreach side {-1 1} {
+        set xe [expr {$x + $side * $out}]
+        set xr [expr {$x + $side * $reach}]
+        rect m1 $xr [expr {$gate-0.115}] [expr {$xe + $side * 0.15}] [expr {$gate+0.215}]
+        rect m1 $xr [expr {$low-0.215}] [expr {$xe + $side * 0.15}] [expr {$low+0.115}]
+        rect m1 [expr {$xe-0.15}] [expr {$low-0.215}] [expr {$xe+0.15}] [expr {$gate+0.215}]
+    }
+}
+
 # metal2 bar over the given strips at height y, reaching to x
 proc bar {name strips y thick reach} {
     set xs $reach
@@ -182,11 +200,11 @@ proc ring {diff contact x1 y1 x2 y2} {
 }
 
 
-# resistor array: 48 columns of one unit, loads and degeneration interleaved
+# resistor array: 52 columns of one unit, loads and degeneration interleaved
 set rpitch 1.89
 set runit 3.26
-place rarray sky130_fd_pr__res_high_po_1p41 0 0 w 1.41 l $runit nx 48
-proc col {k} { global rpitch; return [expr {($k - 23.5) * $rpitch}] }
+place rarray sky130_fd_pr__res_high_po_1p41 0 0 w 1.41 l $runit nx 52
+proc col {k} { global rpitch; return [expr {($k - 25.5) * $rpitch}] }
 set padtop 2.63
 set padbottom -2.63
 
@@ -209,39 +227,39 @@ proc rpin {k end net} {
     stub [col $k] $y $net A
 }
 
-chain 1 2
-chain 3 11
-chain 12 20
-chain 21 23
-chain 24 26
-chain 27 35
-chain 36 44
-chain 45 46
-jumper 46 $padtop
-foreach k {0 47} {
+chain 1 4
+chain 5 13
+chain 14 22
+chain 23 25
+chain 26 28
+chain 29 37
+chain 38 46
+chain 47 50
+jumper 50 $padtop
+foreach k {0 51} {
     rect m1 [expr {[col $k] - 0.4}] $padbottom [expr {[col $k] + 0.4}] $padtop
     rpin $k top VSS
 }
 rpin 1 top RB1
-rpin 2 top XB
-rpin 45 top XB
-rpin 36 top OUTP
-rpin 44 bottom XP
-rpin 3 top XP
-rpin 11 bottom CM
-rpin 12 top CM
-rpin 20 bottom XN
-rpin 27 top XN
-rpin 35 bottom OUTN
-rpin 21 top SP
-rpin 23 bottom SN
-rpin 24 top SP
-rpin 26 bottom SN
+rpin 4 top XB
+rpin 47 top XB
+rpin 38 top OUTP
+rpin 46 bottom XP
+rpin 5 top XP
+rpin 13 bottom CM
+rpin 14 top CM
+rpin 22 bottom XN
+rpin 29 top XN
+rpin 37 bottom OUTN
+rpin 23 top SP
+rpin 25 bottom SN
+rpin 26 top SP
+rpin 28 bottom SN
 
 
 # NMOS row
 set yN 22.4
-ring psd psc -37.0 16.4 58.5 28.4
+ring psd psc -37.9 16.4 80.5 28.4
 
 # input pair, common centroid, a dummy at each end
 set pattern {D A B B A A B B A A B B A D}
@@ -279,64 +297,73 @@ stub [expr {[lindex $xb 0]+0.27}] [expr {$yN-3.55}] SN A
 stub [lindex $xb 1] [expr {$yN-4.825}] INN A
 
 # tails and bias sinks
-mos xmtp n -14 $yN 7.55 1 5
+mos xmtp n -15.35 $yN 9.44 2 4
 wire xmtp {VSS A} {SP A} {NB B}
-mos xmtn n 14 $yN 7.55 1 5
+mos xmtn n 15.35 $yN 9.44 2 4
 wire xmtn {VSS A} {SN A} {NB B}
-mos xmbn n -21 $yN 7 1 1
+mos xmbn n 24.2 $yN 7 2 1
 wire xmbn {VSS A} {NB B} {NB B}
-mos xmct n -25.5 $yN 7 1 2
+mos xmct n -25.4 $yN 7 2 2
 wire xmct {VSS A} {CT A} {NB B}
 
 # common-mode amplifier
-mos xmc1 n -30 $yN 8 0.5 1
+mos xmc1 n -30.9 $yN 8 0.5 1
 wire xmc1 {CT A} {CD B} {CM A}
-mos xmc2 n -32.5 $yN 8 0.5 1
+mos xmc2 n -33.4 $yN 8 0.5 1
 wire xmc2 {CT A} {PB B} {VCMREF B}
 
-# constant-gm loop with the cascode of XMBB, start-up and power-down sinks
+# constant-gm loop: XMBA, XMBB in one device, its cascode XMBC, start-up and power-down sinks
 set wb 7
-mos xmba n 20.5 $yN $wb 0.25 1
+mos xmba n 28.7 $yN $wb 0.25 2
+tiegates xmba
 wire xmba {VSS A} {NA B} {NA B}
-set xbb {23.5 24.7 25.9 27.1}
-set xbc {29.5 30.7 31.9 33.1}
-foreach x $xbb i {0 1 2 3} {
-    mos xmbb$i n $x $yN $wb 0.25 1
-}
+set xbb 40.35
+set nbb 32
+mos xmbb n $xbb $yN $wb 0.25 $nbb
+tiegates xmbb
+set xbc {51.1 52.3 53.5 54.7}
 foreach x $xbc i {0 1 2 3} {
     mos xmbc$i n $x $yN $wb 0.25 1
 }
-pairbar $xbb -0.27 [expr {$yN-1.25}] RB1
-pairbar $xbb 0.27 [expr {$yN+1.25}] NKC
-pairbar $xbc -0.27 [expr {$yN+1.25}] NKC
-rect m2 [expr {27.1+0.27}] [expr {$yN+1.05}] [expr {29.5-0.27}] [expr {$yN+1.45}]
+
+# XMBB's drains and XMBC's sources share one metal2 bar along the top of the strips
+lassign [rows xmbb] top bottom thick gy
+set sources {}
+set drains {}
+for {set j 0} {$j <= $nbb} {incr j} {
+    if {$j % 2} { lappend drains $j } else { lappend sources $j }
+}
+set rbx [strip xmbb 0]
+bar xmbb $sources $bottom $thick $rbx
+stub $rbx $bottom RB1 A
+bar xmbb $drains $top $thick [expr {[lindex $xbc end] - 0.27}]
+pairbar $xbc -0.27 $top NKC
+set nax [gatebar xmbb $xbb]
+stub $xbb $nax NA B
 pairbar $xbc 0.27 [expr {$yN-2.5}] NK
 set gy [expr {$yN + $wb/2.0 + 0.275}]
-rect m1 [expr {23.5-0.145}] [expr {$gy-0.115}] [expr {27.1+0.145}] [expr {$gy+0.115}]
-rect m1 [expr {29.5-0.145}] [expr {$gy-0.115}] [expr {33.1+0.145}] [expr {$gy+0.115}]
-via1 25.3 [expr {$gy+0.05}]
-via1 31.3 [expr {$gy+0.05}]
-rect m2 22.54 [expr {$yN-1.45}] 23.23 [expr {$yN-1.05}]
-rect m2 33.37 [expr {$yN-2.7}] 34.06 [expr {$yN-2.3}]
-stub 22.7 [expr {$yN-1.25}] RB1 A
-stub 33.9 [expr {$yN-2.5}] NK B
-stub 25.3 [expr {$gy+0.05}] NA B
-stub 31.3 [expr {$gy+0.05}] VCAS B
-mos xmsn n 36.5 $yN 2 0.5 1
+rect m1 [expr {[lindex $xbc 0]-0.145}] [expr {$gy-0.115}] [expr {[lindex $xbc end]+0.145}] [expr {$gy+0.115}]
+set vcasx [expr {([lindex $xbc 1] + [lindex $xbc 2]) / 2.0}]
+via1 $vcasx [expr {$gy+0.05}]
+set nkx [expr {[lindex $xbc end] + 0.8}]
+rect m2 [expr {[lindex $xbc end]+0.11}] [expr {$yN-2.7}] [expr {$nkx+0.16}] [expr {$yN-2.3}]
+stub $nkx [expr {$yN-2.5}] NK B
+stub $vcasx [expr {$gy+0.05}] VCAS B
+mos xmsn n 58.5 $yN 2 0.5 1
 wire xmsn {VSS A} {KICK B} {NA B}
-mos xmsu n 42.5 $yN 1 0.5 1
+mos xmsu n 64.5 $yN 1 0.5 1
 wire xmsu {VSS A} {NK B} {KICK B}
-mos xmpd4 n 39.5 $yN 1 0.15 1
+mos xmpd4 n 61.5 $yN 1 0.15 1
 wire xmpd4 {VSS A} {NA B} {PD B}
-mos xmpd5 n 45.5 $yN 1 0.15 1
+mos xmpd5 n 67.5 $yN 1 0.15 1
 wire xmpd5 {VSS A} {NB B} {PD B}
-mos xmpd6 n 48.5 $yN 1 0.15 1
+mos xmpd6 n 70.5 $yN 1 0.15 1
 wire xmpd6 {VSS A} {KICK B} {PD B}
-mos xmbe n 52 $yN 0.42 3 1
+mos xmbe n 74.0 $yN 0.42 3 1
 wire xmbe {VSS A} {VCAS B} {VCAS B}
-mos xmpd7 n 55.5 $yN 1 0.15 1
+mos xmpd7 n 77.5 $yN 1 0.15 1
 wire xmpd7 {VSS A} {VCAS B} {PD B}
-foreach x {-36.0 57.5} {
+foreach x {-36.9 79.5} {
     via1 $x 16.4
     stub $x 16.4 VSS A
 }
@@ -349,7 +376,7 @@ ring nsd nsc -50.5 41.4 86.0 54.6
 
 # fixed loads, common centroid
 set pattern {A B B A A B B A A B B A}
-set wl 10.55
+set wl 10.625
 set xa {}
 set xb {}
 for {set i 0} {$i < 12} {incr i} {
@@ -419,7 +446,7 @@ proc drop {x y net channel} {
     via3 $x $ty
     lappend span($channel,$net) $x
 }
-foreach name {ccp ccn} x {-48 -62} net {OUTP OUTN} {
+foreach name {ccp ccn} x {-49.2 -63.2} net {OUTP OUTN} {
     place $name sky130_fd_pr__cap_mim_m3_1 $x 22.4 w 6 l 6
     drop $x 19.2 $net A
     rect m4 [expr {$x-5.8}] 21.9 [expr {$x-3.3}] 22.9

@@ -2,17 +2,25 @@
 .subckt gain_stage VDD VSS INP INN OUTP OUTN VCMREF IB PD PDB
 
 * constant-gm bias
-* gm of XMBA times the unit resistor is fixed, and each input finger runs at about its current, so
-* gm*Rs and with it G hold over temperature and resistor corners. XMBC holds the drain of XMBB at
-* 0.17 to 0.31 V. With that drain on NK, which follows VDD, the loop current rose with the supply,
-* and G rose by 5.3 % from 1.62 to 1.98 V at ss and -40 C instead of 1.4 %.
-XMBA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=0.25 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ about one input finger's current, narrowest width of the fingers' model bin
-XMBB NKC NA RB1 VSS sky130_fd_pr__nfet_01v8 W=28 L=0.25 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 4x XMBA, finger for finger
-XMBC NK VCAS NKC VSS sky130_fd_pr__nfet_01v8 W=28 L=0.25 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ cascode of XMBB, drawn like it
+* gm of XMBA times the unit resistor is fixed, and each input finger runs at about twice the current
+* of an XMBA finger, so gm*Rs and with it G hold over temperature and resistor corners. XMBC holds
+* the drain of XMBB at 0.17 to 0.31 V. With that drain on NK, which follows VDD, the loop current
+* rose with the supply, and G rose by 5.3 % from 1.62 to 1.98 V at ss and -40 C instead of 1.4 %.
+* The loop current moves by the threshold offset between XMBA and XMBB over the drop on the bias
+* resistor, and G by about a third of that. At 16:1 the drop is 87 mV at tt (69 to 118 mV over the
+* corners), twice the 4:1 loop's, and with XMBA's two fingers the loop's share of G's spread under
+* mismatch is about a third of what it was.
+XMBA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=0.25 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ two fingers of 7 um, the narrowest width of the input fingers' model bin
+XMBB NKC NA RB1 VSS sky130_fd_pr__nfet_01v8 W=224 L=0.25 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86 $ 16x XMBA, finger for finger
+XMBC NK VCAS NKC VSS sky130_fd_pr__nfet_01v8 W=28 L=0.25 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ cascode of XMBB, four of its fingers
 XRB1 RB1 RBM1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
 XRB2 RBM1 RBM2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
 XRB3 RBM2 RBM3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
-XRB4 RBM3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB4 RBM3 RBM4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB5 RBM4 RBM5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB6 RBM5 RBM6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB7 RBM6 RBM7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
+XRB8 RBM7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ sets gm of XMBA at about 10 uA
 XMPA NA NK VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ mirrors the diode branch
 XMPB NK NK VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 10 uA, so that NK, which drives the loads' gates, settles within the start-up time
 
@@ -30,13 +38,13 @@ XMSU NK KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * A 2 um diode against 30 um tails sat in another model bin, and the tail ratio moved by
 * 15 % between corners, taking the output common mode with it.
 XMPC NB NK VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 7/6 of the loop current, so the diode can be wide
-XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ tail diode, at least 7 um to share the model bin of the tails
+XMBN NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ tail diode, at least 7 um to share the model bin of the tails, long for matching
 
 * input pair and split tails
 XM1 OUTN INP SP VSS sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ wide and short for gm/ID near weak inversion
 XM2 OUTP INN SN VSS sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ matches XM1
-XMTP SP NB VSS VSS sky130_fd_pr__nfet_01v8 W=37.75 L=1 nf=5 ad=6.5685 as=6.5685 pd=47.04 ps=47.04 $ 5.4x the tail diode, which centres G on 9.3
-XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=37.75 L=1 nf=5 ad=6.5685 as=6.5685 pd=47.04 ps=47.04 $ matches XMTP
+XMTP SP NB VSS VSS sky130_fd_pr__nfet_01v8 W=37.76 L=2 nf=4 ad=5.4752 as=8.2128 pd=38.92 ps=58.38 $ 5.4x the tail diode, which centres G on 9.3, four fingers to fit the row at L = 2 um
+XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=37.76 L=2 nf=4 ad=5.4752 as=8.2128 pd=38.92 ps=58.38 $ matches XMTP
 
 * degeneration between the sources, two strings of three units
 * At 1.5 units gm*Rs is about 2. G then follows gm a little more, but the output conductance of the
@@ -50,8 +58,8 @@ XRS5 S4 S5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ second string
 XRS6 S5 SN VSS sky130_fd_pr__res_high_po w=1.41 l=3.26 $ second string
 
 * fixed part of the loads
-XMLP0 OUTP NK VDD VDD sky130_fd_pr__pfet_01v8 W=126.6 L=2 nf=12 ad=18.357 as=36.714 pd=130.08 ps=260.16 $ 5.3x XMPB, about four fifths of the tail
-XMLN0 OUTN NK VDD VDD sky130_fd_pr__pfet_01v8 W=126.6 L=2 nf=12 ad=18.357 as=36.714 pd=130.08 ps=260.16 $ 5.3x XMPB, about four fifths of the tail
+XMLP0 OUTP NK VDD VDD sky130_fd_pr__pfet_01v8 W=127.5 L=2 nf=12 ad=18.4875 as=36.975 pd=130.98 ps=261.96 $ 5.3x XMPB, about four fifths of the tail
+XMLN0 OUTN NK VDD VDD sky130_fd_pr__pfet_01v8 W=127.5 L=2 nf=12 ad=18.4875 as=36.975 pd=130.98 ps=261.96 $ 5.3x XMPB, about four fifths of the tail
 
 * common-mode controlled part of the loads
 XMLP1 OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the CMFB diode, a small share for little output conductance
@@ -104,7 +112,7 @@ XCCN CM OUTN sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ matches XCCP
 * common-mode amplifier, its diode sets PB
 * At ss_cold the reference side has about 0.04 V across it and runs in triode. The sense side gets
 * a matching diode instead of a drain at VDD, which showed up as an offset.
-XMCT CT NB VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2x the tail diode, the controlled loads' current
+XMCT CT NB VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2x the tail diode, the controlled loads' current
 XMC1 CD CM CT VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense side, wide for gm and headroom at ss_cold
 XMC2 PB VCMREF CT VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side
 XMCD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ CMFB diode, 1:1 to the controlled loads for a fast PB node
