@@ -6,10 +6,10 @@
 * and the step is Cu^2 / (Cu + Cs + Cp). Each unit carries a shunt Cs from its far plate to VSS,
 * large enough that the far plate's drawn wiring Cp (about 20 fF for bit 0, 12 fF a unit for
 * bit 2) moves the step little: with Cu = 20 fF and Cs = 53 to 59 fF the step is 4.9 fF, 2.3 %
-* of Cf at tt (2.1 % at ff_hot, 2.4 % at ss). The extracted trim search at tt (all eight codes,
-* through the main configuration) gives pole steps of 0.0058 to 0.0067, 0.043 over the seven
-* steps, with the crossing at code 2.8. The searches at the corners give best codes 3 (tt),
-* 4 (ss_cold), 6 (ss_hot) and 3 (ff_hot), and 2 to 3 over the eight mismatch samples at tt.
+* of Cf at tt (2.1 % at ff_hot, 2.4 % at ss). On the extraction the pole steps are 0.0054 to
+* 0.0070 a code, and the searches give best codes 3 (tt), 4 (ss_cold), 3 (ss_hot) and 3 (ff_hot),
+* 2 to 5 at the crossings of supply, temperature and passives, and 2 to 3 over the eight
+* mismatch samples at tt.
 * The far plate keeps its DC path through the off switches. Units of one bit share one plate
 * switch pair sized by the bit's weight.
 .subckt trim_array VDD VSS AP AN VLC VREFP P1E P1EB P2E P2EB TRIM0 TRIM1 TRIM2
