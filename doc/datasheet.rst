@@ -102,8 +102,8 @@ Operating conditions
 
 The macro was simulated at four corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with slow resistors and capacitors at ss and fast ones
-at ff. The crossings of supply, temperature and passives are in the crossings note, and two figures
-miss there (G's gain and the trim range at ff, 1.62 V and 125 C).
+at ff. The crossings of supply, temperature and passives are in the crossings note, and every
+block figure is met there.
 
 Output code
 -----------
@@ -119,7 +119,7 @@ Electrical characteristics
 The table below holds every row of the main sign-off configuration with its figure at each
 corner (a range where the row runs mismatch samples or more input levels there), from
 ``signoff run signoff/bealoop.toml`` in the CI run of ``.ci/run`` on a clean clone of the commit
-that combined the drawn blocks' parallel fingers. The source column says whether a figure comes from the model, a schematic,
+that mended G, re-centred the trim and gave the benches their real loads. The source column says whether a figure comes from the model, a schematic,
 the extracted layout of the OTA, G and the passive integrator with the other blocks as schematics
 (the extracted core), or the RTL. An empty cell is a corner that the row does not run.
 
@@ -155,9 +155,9 @@ integrator and G (``make trim-table``), with the best code of each corner marked
 .. image:: datasheet/trim.png
    :alt: second-integrator pole against the trim code at four corners
 
-The best code is 3 at tt and ff_hot, 4 at ss_cold and 6 at ss_hot, so it follows G, which is lowest
-on slow, hot parts. One code does not hold the pole within 0.005 over the whole temperature range
-of a slow part, so the system must set TRIM from the die temperature, or trim again when the
+The best code is 3 at tt, ss_hot and ff_hot and 4 at ss_cold, and 2 to 5 at the crossings of
+supply, temperature and passives. One code does not hold the pole within 0.005 over the whole
+temperature range of a slow part (code 3 leaves 0.0075 at ss_cold, code 4 leaves 0.0064 at ss_hot), so the system must set TRIM from the die temperature, or trim again when the
 temperature has moved. On a part the code can be found by converting a zero or small DC input at
 each code and keeping the code with the least in-band noise after the decimation filter, because a
 pole short of 1 moves the NTF zero off DC and lifts the noise at the low end of the band. Over the
@@ -187,11 +187,12 @@ tone at 17.7 kHz, Blackman-Harris window). SNDR against the input level comes fr
 
 .. include:: datasheet/level.rst
 
-SNDR peaks at 76.5 dB near -2 dBFS and collapses at 0 dBFS, where the loop overloads. A DC
+SNDR peaks at 76.7 dB near -2 dBFS and collapses at 0 dBFS, where the loop overloads. A DC
 input must stay within 0.57 of full scale.
 
 The comparator offsets and DAC unit errors are a draw of each part. ``make seed-spread`` runs the
-model at tt over 24 seeds of the transistor benches' mismatch draws:
+model at tt over 24 seeds of the transistor benches' mismatch draws. This table was made on the
+circuit before G was mended and the trim re-centred, and has not been run again since:
 
 .. include:: datasheet/seeds.rst
 

@@ -38,37 +38,42 @@ transistor benches of the blocks at the same corner. The rows still open are lis
 "Extracted core" below means the OTA, G and the passive integrator from their extracted layouts and
 every other block from its schematic. signoff's own table calls every figure "on the schematic";
 the runs' netlists hold the extracted subcircuits. The figures below come from
-`signoff run signoff/bealoop.toml` in the CI run of `.ci/run` on a clean clone of the commit that
-combined the drawn blocks' parallel fingers. "Worst" is the worst corner or sample of the row.
+`signoff run signoff/bealoop.toml` and `signoff run signoff/crossings.toml` in the CI run of
+`.ci/run` on a clean clone of the commit that mended G, re-centred the trim and gave the benches
+their real loads. "Worst" is the worst corner or sample of the row.
 
 | Row | Worst | Limit | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Model SNDR, -6 dBFS, 80 kHz | 71.9 dB (71.9 to 73.3) | at least 70 dB | ss_hot | model | model, parameters from the extracted core |
-| Model SNDR at tt (stretch) | 73.3 dB | at least 74 dB, unmet | tt | model | model, parameters from the extracted core |
-| Model against transistors, mean of 128 codes | 0.223 % (m* 0.048 %) | at most 0.5 % | ss_cold | wake, whole circuit and model | extracted core and model |
+| Model SNDR, -6 dBFS, 80 kHz | 72.7 dB (72.7 to 73.3) | at least 70 dB | ff_hot | model | model, parameters from the extracted core |
+| Model SNDR at tt (stretch) | 72.8 dB | at least 74 dB, unmet | tt | model | model, parameters from the extracted core |
+| Model against transistors, mean of 128 codes | 0.446 % (m* 0.009 %) | at most 0.5 % | ss_hot | wake, whole circuit and model | extracted core and model |
 | PD release to VALID | 1.562 us | at most 2 us | ss_cold | wake, whole circuit | extracted core |
-| Mean of 128 codes at +0.37 FS, earliest release | 0.054 % | at most 1 % | every corner | wake, whole circuit | extracted core |
+| Mean of 128 codes at +0.37 FS, earliest release | 0.170 % | at most 1 % | ss_hot | wake, whole circuit | extracted core |
 | Mean of 128 codes at -0.6 and +0.6 FS, earliest release | 0.045 % | at most 1 % | tt, -0.6 and +0.6 | wake, whole circuit | extracted core |
 | Thermometer bubbles in the 128 codes | 0 | 0 | every run | wake, whole circuit | extracted core |
-| Power while converting | 1.27 mW | at most 2.5 mW | tt | wake, whole circuit | extracted core |
+| Power while converting | 1.24 mW | at most 2.5 mW | tt | wake, whole circuit | extracted core |
 | Supply current under PD, CLK running | 1.35 uA | at most 10 uA | ff_hot | pd, whole circuit | extracted core |
-| Pole distance from z = 1, best of 8 codes | 0.0028 | at most 0.005 | ss_hot | trim | extracted integrator and G |
-| Same, every mismatch sample | 0.0026 | at most 0.005 | tt, sample 2 of 8 | trim | extracted integrator and G |
-| Best trim code | 3 to 6 (2 to 4 over 8 samples) | 1 to 6 | ss_hot | trim | extracted integrator and G |
-| Pole distance at the design-centre code 3 | 0.0157 | reported | ss_hot | trim | extracted integrator and G |
-| Pole with Cf fed from the ladder centre | 0.658 to 0.659 | 0.6 to 0.75 | every corner | trim | extracted integrator and G |
-| OTA phase margin, worse phase | 69.9 deg | at least 55 deg | tt | ota_loop | extracted OTA |
-| OTA common-mode loop phase margin | 89.2 deg | at least 45 deg | ss_hot | ota_loop | extracted OTA |
+| Pole distance from z = 1, best of 8 codes | 0.0025 | at most 0.005 | ff_hot | trim | extracted integrator and G |
+| Same, every mismatch sample | 0.0030 | at most 0.005 | tt, sample 7 of 8 | trim | extracted integrator and G |
+| Best trim code | 3 to 4 (2 to 3 over 8 samples) | 1 to 6 | ss_cold | trim | extracted integrator and G |
+| Pole distance at the design-centre code 3 | 0.0075 | reported | ss_cold | trim | extracted integrator and G |
+| Pole with Cf fed from the ladder centre | 0.657 to 0.658 | 0.6 to 0.75 | every corner | trim | extracted integrator and G |
+| OTA phase margin, worse phase | 81.4 deg | at least 55 deg | ff_hot | ota_loop | extracted OTA and passive integrator |
+| OTA common-mode loop phase margin | 101.7 deg | at least 45 deg | tt | ota_loop | extracted OTA and passive integrator |
 | OTA settling to 0.1 % (stretch) | 45.0 ns | at most 70 ns | ss_cold | ota_settle | extracted OTA |
 | OTA offset, 3 sigma of 10 samples | 2.00 mV | at most 4 mV | ss_cold | ota_offset | extracted OTA |
-| G gain | 8.94 (8.94 to 9.55) | 8.742 to 9.858 | ss_hot | gain_loop | extracted G |
-| G common-mode loop phase margin | 49.9 deg | at least 45 deg | ff_hot | gain_loop | extracted G |
-| G bias start-up after PD falls | 598 ns | at most 780 ns | ss_cold | gain_startup | extracted G |
+| G gain | 9.20 (9.20 to 9.37) | 8.742 to 9.858 | ss_cold | gain_loop | extracted G |
+| G common-mode loop phase margin, loop broken at the controlled loads | 71.2 deg | at least 45 deg | ff_hot | gain_loop | extracted G |
+| G bias start-up after PD falls | 422 ns | at most 780 ns | ss_hot | gain_startup | extracted G |
+| G gain at the four crossings | 9.09 (9.09 to 9.38) | 8.742 to 9.858 | ff_hot_low | gain_loop | extracted G |
+| G common-mode loop phase margin at the crossings | 74.4 deg | at least 45 deg | ff_passives_high | gain_loop | extracted G |
+| Pole distance from z = 1 at the crossings at the ends of the range | 0.0016 | at most 0.005 | ff_hot_low | trim | extracted integrator and G |
+| Best trim code at those crossings | 5 and 2 | 1 to 6 | ff_hot_low, ff_passives_high | trim | extracted integrator and G |
 | Comparator threshold error, 100 mV common-mode gap | 8.5 mV | at most 22.9 mV | ff_hot | comparator_threshold | schematic |
 | Largest DAC unit error, mismatch seed 1 | 0.028 % | at most 0.1 % | tt | units | schematic |
 | Bootstrap switch on-resistance at 0.9 / 1.3 V | 695 / 743 ohm | at most 2000 ohm | ss_cold | switches | schematic |
 | Plain PMOS at 1.3 V / NMOS at 0.5 V | 2524 / 1051 ohm | at most 4000 ohm | ss_cold | switches | schematic |
-| Saturation margin of the OTA / G | 126 / 338 mV | at least 50 mV | ss_cold | headroom_ota, headroom_gain | extracted OTA and G |
+| Saturation margin of the OTA / G | 126 / 377 mV | at least 50 mV | ss_cold | headroom_ota, headroom_gain | extracted OTA and G |
 | Sequencer bench failures / unknown outputs | 0 / 0 | 0 | Icarus and Verilator | logic | RTL |
 | Sequencer flow: violations, setup / hold slack | 0, 9.37 / 0.156 ns | 0, at least 0 | slow and fast Liberty, 5 % derate | flow | routed sequencer |
 
@@ -78,8 +83,11 @@ trajectory-free means m* is printed beside it, for the four corner runs at +0.37
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
 (1.98 V, 125 C), with slow resistors and capacitors at ss and fast ones at ff. The crossings of
-supply, temperature and passives are recorded in `doc/crossings.rst`, and G's gain and the trim
-range miss there at ff, 1.62 V, 125 C.
+supply, temperature and passives are recorded in `doc/crossings.rst`. `signoff/crossings.toml`
+runs G's rows at all four crossings and the trim at the two whose best codes lie at the ends of
+the range, in CI, and `make crossings` runs every block bench there. G's common-mode loop is read
+with the loop broken on the extraction and cross-checked by double injection on the schematic in
+`doc/gain_cmfb_loop.rst`, and G's gain under mismatch is analysed in `doc/gain_mismatch.rst`.
 
 ## Layout
 
@@ -117,24 +125,29 @@ Longer records are make targets: `make wake-numerics` (m* against ten times tigh
 benches), `make logic` and `make flow` (the sequencer's testbench and its OpenROAD flow), and
 `make datasheet`, which redraws the datasheet's tables and plots from a sign-off run.
 
-The wake deck simulates the whole macro for 26.65 us (1,375 transistors in 1,182 instances, since
-the drawn blocks' parallel fingers are combined), then makes the short run on the same circuit, and
+The wake deck simulates the whole macro for 26.65 us (about 1,400 transistors in about 1,180
+instances, since the drawn blocks' parallel fingers are combined), then makes the short run on the same circuit, and
 the wake command then simulates the blocks that set the model's DC figures and runs the model on
-the same case. Its CPU time follows the host and how many runs share it. Three clean-clone CI runs
-of the same circuit, which gave the same figures, on an eight-core host:
+the same case. Its CPU time follows the host and how many runs share it. Clean-clone CI runs on
+an eight-core host, the first three of the same circuit and figures:
 
 | CI run | 128-code run, CPU-s | `.ci/run`, CPU-minutes (budget 150) | Wall time |
 |---|---|---|---|
 | earlier | 883 to 1110 | 148.3 | 1597 s |
 | later, printing the CPU time after each stage | 1385 to 1612 | 212.7 | 2217 s |
-| last, of the commit that named the model's full scales | 1007 to 1217 | 153.2 | 1566 s |
+| of the commit that named the model's full scales | 1007 to 1217 | 153.2 | 1566 s |
+| last, with the mended G, the crossings and the benches' real loads | 899 to 1071 | 153.3 | 1644 s |
 
 In the later run the six wake commands took 160.1 of the 212.7 CPU-minutes. One run alone on the
 host of the later run (`make wake`, tt, nothing else running) took 1129 CPU-seconds for the same
 304,691 Newton iterations that took 1594 inside CI, its short run 45 and the block benches 59.
-Every figure is above the 10 CPU-minutes a run should take, and the budget of `.ci/run` was held
-in one run of three; both are open in `signoff/pending`. The settings tried, the combined fingers
-and the CPU time of each bench are in `doc/failures/wake-error-control.rst`.
+In the last run the wake command's block benches took 98 to 131 CPU-seconds a corner, since the
+first integrator's bench now carries the extracted passive integrator on y1. Every 128-code figure
+is above the 10 CPU-minutes a run should take, and the budget of `.ci/run` was held in one run of
+four; both are open in `signoff/pending`. The settings tried, the combined fingers and the CPU time
+of each bench are in `doc/failures/wake-error-control.rst`, and where a run's time goes (time
+points, Newton iterations, device evaluations against the sparse solver, the sequencer's share) in
+`doc/failures/wake-run-time.rst`.
 
 ## Ports
 
