@@ -24,22 +24,22 @@ CLN outn 0 0.3p
 ED1 rd1 0 outn 0 1
 ES1 rs1 0 xg.sp 0 1
 EG1 rg1 0 inp 0 1
-XR1 rd1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48
+XR1 rd1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ as XM1
 ED2 rd2 0 outp 0 1
 ES2 rs2 0 xg.sn 0 1
 EG2 rg2 0 inn 0 1
-XR2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48
+XR2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 W=54 L=0.25 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ as XM2
 EDTP rdtp 0 xg.sp 0 1
 EGT rgt 0 xg.nb 0 1
-XRTP rdtp rgt 0 0 sky130_fd_pr__nfet_01v8 W=37.76 L=2 nf=4 ad=5.4752 as=8.2128 pd=38.92 ps=58.38
+XRTP rdtp rgt 0 0 sky130_fd_pr__nfet_01v8 W=37.76 L=2 nf=4 ad=5.4752 as=8.2128 pd=38.92 ps=58.38 $ as XMTP
 EDTN rdtn 0 xg.sn 0 1
-XRTN rdtn rgt 0 0 sky130_fd_pr__nfet_01v8 W=37.76 L=2 nf=4 ad=5.4752 as=8.2128 pd=38.92 ps=58.38
+XRTN rdtn rgt 0 0 sky130_fd_pr__nfet_01v8 W=37.76 L=2 nf=4 ad=5.4752 as=8.2128 pd=38.92 ps=58.38 $ as XMTN
 EGL rgl 0 xg.nk 0 1
-XRLP0 rd2 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=127.5 L=2 nf=12 ad=18.4875 as=36.975 pd=130.98 ps=261.96
-XRLN0 rd1 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=127.5 L=2 nf=12 ad=18.4875 as=36.975 pd=130.98 ps=261.96
+XRLP0 rd2 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=127.5 L=2 nf=12 ad=18.4875 as=36.975 pd=130.98 ps=261.96 $ as XMLP0
+XRLN0 rd1 rgl vdd vdd sky130_fd_pr__pfet_01v8 W=127.5 L=2 nf=12 ad=18.4875 as=36.975 pd=130.98 ps=261.96 $ as XMLN0
 EGC rgc 0 xg.pb 0 1
-XRLP1 rd2 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRLN1 rd1 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRLP1 rd2 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP1
+XRLN1 rd1 rgc vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLN1
 
 .control
 op

@@ -52,3 +52,63 @@ def test_a_changed_device_is_seen():
     assert changed != expected
     with pytest.raises(ValueError):
         elements(circuit, "integrator_network")
+
+
+# Benches replicate devices that an extracted netlist renames, and tag each copy "$ as XNAME".
+REPLICA = re.compile(r"^(X\S+)\s.*?\s(sky130_fd_pr__\S+)\s(.*?)\s*\$ as (X\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\.include \.\./spice/(\S+)\.spice\s*$", re.MULTILINE)
+
+
+def geometry(words):
+    """Device model and its sizes, from the words of an instance line after its nodes."""
+    model = next(word for word in words if word.startswith("SKY130_FD_PR__"))
+    sizes = dict(word.split("=", 1) for word in words if "=" in word)
+    return model, {key: float(value) for key, value in sizes.items()}
+
+
+def replica_mismatches(bench):
+    """Replicas of a bench whose device differs from the one it names, in the blocks it includes."""
+    text = bench.read_text()
+    blocks = {}
+    for name in INCLUDE.findall(text):
+        circuit = (ROOT / "spice" / f"{name}.spice").read_text()
+        if re.search(rf"^\.subckt {name}\b", circuit, re.IGNORECASE | re.MULTILINE):
+            blocks[name] = elements(circuit, name)
+    found = REPLICA.findall(text)
+    if not found:
+        raise ValueError(f"{bench.name} has no tagged replica")
+    # the replicated block is the included one that holds every name the bench tags
+    names = {original.upper() for *_, original in found}
+    owners = [name for name, devices in blocks.items() if names <= devices.keys()]
+    if len(owners) != 1:
+        raise ValueError(f"{bench.name}: {len(owners)} included blocks hold every tagged device, expected one")
+    devices = blocks[owners[0]]
+    wrong = []
+    for instance, model, sizes, original in found:
+        copy = geometry([model.upper()] + sizes.upper().split())
+        if copy != geometry(list(devices[original.upper()])):
+            wrong.append(instance)
+    return wrong
+
+
+@pytest.mark.parametrize("bench", ["gain_loop", "gain_loop_injection", "headroom_gain", "headroom_ota", "ota_loop"])
+def test_bench_replicas_match_their_devices(bench):
+    assert replica_mismatches(ROOT / "benches" / f"{bench}.sp") == []
+
+
+def test_a_stale_replica_is_seen(tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "headroom_gain.sp").read_text()
+    stale = text.replace("W=37.76 L=2 nf=4 ad=5.4752 as=8.2128 pd=38.92 ps=58.38 $ as XMTP",
+                         "W=37 L=1 nf=5 ad=6.438 as=6.438 pd=46.14 ps=46.14 $ as XMTP", 1)
+    assert stale != text
+    (tmp_path / "benches" / "stale.sp").write_text(stale)
+    assert replica_mismatches(tmp_path / "benches" / "stale.sp") == ["XRTP"]
+
+
+def test_a_replica_of_no_device_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "gain_loop.sp").read_text().replace("$ as XMLP1", "$ as XMLQ9", 1)
+    (tmp_path / "benches" / "missing.sp").write_text(text)
+    with pytest.raises(ValueError):
+        replica_mismatches(tmp_path / "benches" / "missing.sp")
