@@ -40,7 +40,8 @@ Pins
      - 1.3 V, 0.5 V and 0.9 V references, each driven through at most 50 ohm
    * - IREF
      - input
-     - 10 uA bias current into the macro
+     - 10 uA bias current into the macro; held at VSS while PD is high, so a source left on keeps
+       sinking its current here; it is not part of the power-down supply current
    * - CLK
      - input
      - 5.12 MHz, 50 % duty cycle
@@ -129,12 +130,15 @@ Power-up and power-down
 -----------------------
 
 While PD is high the clock generator is stopped, every bias is off and the ladder is open, and the
-supply current with CLK running is the powerdown_current row above. When PD falls, the sequencer
-synchronises the release in two flops and holds the integrators in reset for three more cycles.
-Counted in rising CLK edges that see PD low, RST falls on the fifth and VALID rises on the eighth,
-when the third code after the release has been latched. VALID therefore comes at most 8 clock
-periods (1.5625 us) after PD falls, and the codes before it must be discarded. Raising PD clears
-VALID at once and stops the conversion.
+supply current with CLK running is the powerdown_current row above. The sequencer's standard cells
+are simulated from the kit's netlists, which carry no junction areas, so their junction leakage is
+not in this figure. When PD falls, the sequencer synchronises the release in two flops and holds
+the integrators in reset for three more cycles. Counted in rising CLK edges that see PD low, RST
+falls on the fifth and VALID rises on the eighth, when the third code after the release has been
+latched. VALID therefore comes at most 8 clock periods (1.5625 us) after PD falls, and the codes
+before it must be discarded. Raising PD clears VALID at once and stops the conversion.
+
+Hold PD high while VDD ramps, because only PD clears the sequencer.
 
 .. image:: datasheet/wake.png
    :alt: VALID, y1 and the thermometer count after PD falls, tt corner

@@ -279,9 +279,10 @@ Review of the signed-off macro
 
 After the macro signed off, reviewers who had no part in the work read the circuit and its
 benches, the drawn core and its extraction, and the model with its analysis and logic. Findings
-M17 to M35 are theirs, and M36 to M44 come from a reading of the plan of work that follows. The
-letter keeps them apart from rows 17 to 19 above. "Open" marks a fix that later work is to build,
-and each such row stays open until that work names its run here.
+M17 to M35 are theirs, M36 to M44 come from a reading of the plan of work that follows, and M45
+from a reading of the datasheet. The letter keeps them apart from rows 17 to 19 above. "Open"
+marks a fix that later work is to build, and each such row stays open until that work names its
+run here.
 
 .. list-table::
    :header-rows: 1
@@ -512,6 +513,12 @@ and each such row stays open until that work names its run here.
      - Open. The same parameter set judged at +0.37 at every corner, with each level marked as a
        table level or not.
      - open: ``wake`` at every corner
+   * - M45
+     - The datasheet did not say that PD grounds IREF, that only PD clears the sequencer, or that
+       the power-down current omits the cells' junction leakage.
+     - misleads a user
+     - Stated in the pin tables and power-down section.
+     - documents only
 
 The same review found three benches that loaded a block with something simpler than the circuit
 does. L1 to L3 give each figure before and after, with nothing else changed between the two runs

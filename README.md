@@ -156,7 +156,7 @@ points, Newton iterations, device evaluations against the sparse solver, the seq
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VINP, VINN | input | differential input, common mode 0.9 V, full scale 0.8 V peak differential |
 | VREFP, VREFN, VCM | input | 1.3 V, 0.5 V and 0.9 V |
-| IREF | input | 10 uA into the macro |
+| IREF | input | 10 uA into the macro; held at VSS while PD is high, so a source left on keeps sinking its current here; it is not part of the power-down supply current |
 | CLK | input | 5.12 MHz, 50 % duty |
 | PD | input | high for power-down |
 | TRIM2, TRIM1, TRIM0 | input | compensation trim code, best at code 3 at tt (extracted) |
